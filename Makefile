@@ -1,0 +1,51 @@
+# ==============================================================================
+# Makefile   Build, test and sign off the Fatrill macro
+# ==============================================================================
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+SIGNOFF  ?= signoff
+CORNER   ?= tt
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl unit signoff test wake sim pending clean
+
+all: rtl
+
+# ==============================================================================
+# Build
+# ==============================================================================
+rtl: build/rtl/lockdet.vvp
+
+build/rtl/lockdet.vvp: rtl/lockdet.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# ==============================================================================
+# Tests and sign-off
+# ==============================================================================
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole; the loop stops at the first that fails.
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+# ==============================================================================
+# Design runs
+# ==============================================================================
+wake: rtl
+	$(SIGNOFF) sim signoff/fatrill.toml wake --corner $(CORNER)
+
+sim: rtl
+	$(SIGNOFF) sim signoff/fatrill.toml $(BENCH) --corner $(CORNER)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+Fatrill power-down bench
+* ==============================================================================
+* sleep.sp   Supply current with en low and the bench clock held
+* ==============================================================================
+.include cells/xor_pd.spice
+.include rtl/lockdet_cosim.spice
+.include cells/fatrill.spice
+
+.param fref   = 1.2e9
+.param period = {1/fref}
+.param tedge  = 150p
+.param bit1   = {floor(coarse/2)}
+.param bit0   = {coarse - 2*floor(coarse/2)}
+
+Vdd    vdd     0  {vdd}
+Ven    en      0  0
+Vc1    coarse1 0  {bit1*vdd}
+Vc0    coarse0 0  {bit0*vdd}
+Vbench clk_bench 0 0
+
+* input clock keeps running, rail to rail
+Vsrc   src     0  pulse(0 {vdd} 1n {tedge} {tedge} {period/2-tedge} {period})
+Rsrc   src     clk_in 200
+
+Xdut   vdd 0 clk_in en coarse1 coarse0 clk_bench out_p out_n ready fatrill
+Cloadp out_p   0  100f
+Cloadn out_n   0  100f
+
+.save i(Vdd)
+.tran 10p 200n 0 50p
+
+.control
+run
+let idd = -i(Vdd)
+meas tran iavg avg idd from=100n to=200n
+let idle = iavg*1e6
+echo "idle_ua = $&idle"
+.endc
+.end

@@ -1,0 +1,69 @@
+Fatrill wake bench
+* ==============================================================================
+* wake.sp   Lock from enable, static error, step response, power
+* ==============================================================================
+.include cells/xor_pd.spice
+.include rtl/lockdet_cosim.spice
+.include cells/fatrill.spice
+
+.param fref  = 1.2e9
+.param tstop = 350n
+
+* the input step falls mid-plateau, where both sources are high
+.param period = {1/fref}
+.param tedge  = 150p
+.param tstep  = {1n + floor((tstop - 60n - 1n)/period)*period + period/4 + tedge/2}
+.param bit1   = {floor(coarse/2)}
+.param bit0   = {coarse - 2*floor(coarse/2)}
+.csparam tstep = {tstep}
+.csparam tstop = {tstop}
+.csparam vsupply = {vdd}
+
+* supplies and pins
+Vdd    vdd     0  {vdd}
+Ven    en      0  pwl(0 0 20n 0 20.1n {vdd})
+Vc1    coarse1 0  {bit1*vdd}
+Vc0    coarse0 0  {bit0*vdd}
+Vbench bench_s 0  pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
+Rbench bench_s clk_bench 50
+
+* input clock, 0.6 V peak-to-peak about mid-supply, 200 ohm source
+Vsa    src_a   0  pulse({vdd/2-0.3} {vdd/2+0.3} 1n {tedge} {tedge} {period/2-tedge} {period})
+Vsb    src_b   0  pulse({vdd/2-0.3} {vdd/2+0.3} {1n+50p} {tedge} {tedge} {period/2-tedge} {period})
+Bsrc   src     0  V = time < {tstep} ? v(src_a) : v(src_b)
+Rsrc   src     clk_in 200
+
+* device under test and its load
+Xdut   vdd 0 clk_in en coarse1 coarse0 clk_bench out_p out_n ready fatrill
+Cloadp out_p   0  100f
+Cloadn out_n   0  100f
+
+.save v(src) v(en) v(ready) v(out_p) v(out_n) i(Vdd)
+.save v(xdut.ref_p) v(xdut.ref_n) v(xdut.vco_p) v(xdut.vco_n)
+.tran 10p {tstop} 0 10p
+
+.control
+run
+let ref_p = v(xdut.ref_p)
+let ref_n = v(xdut.ref_n)
+let vco_p = v(xdut.vco_p)
+let vco_n = v(xdut.vco_n)
+let src = v(src)
+let en = v(en)
+let ready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat src ref_p ref_n vco_p vco_n en ready
+
+let start = tstep - 40n
+let supply = -i(Vdd)*vsupply
+let swing = v(out_p) - v(out_n)
+meas tran pavg avg supply from=$&start to=$&tstep
+meas tran smax max swing from=$&start to=$&tstep
+meas tran smin min swing from=$&start to=$&tstep
+let power = pavg*1e3
+let swingpp = (smax - smin)*1e3
+echo "power_mw = $&power"
+echo "swing_mv = $&swingpp"
+.endc
+.end

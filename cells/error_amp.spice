@@ -1,0 +1,37 @@
+* ==============================================================================
+* error_amp.spice   Error amplifier driving the VCO fine control
+* ==============================================================================
+.subckt error_amp vdd vss nbias in_p in_n out_p out_n
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+XMin1 out_n in_p  tail  vss  sky130_fd_pr__nfet_01v8 w=24   l=0.3  ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm 2.3 mS at 160 uA
+XMin2 out_p in_n  tail  vss  sky130_fd_pr__nfet_01v8 w=24   l=0.3  ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm 2.3 mS at 160 uA
+XMt   tail  nbias vss   vss  sky130_fd_pr__nfet_01v8 w=27   l=1    ad=7.83 as=7.83 pd=54.58 ps=54.58  $ 315 uA tail
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+* The PMOS sources carry most of the pair current, so the resistors can be
+* large enough for the gain and still hold the outputs at vdd-0.45 V.
+XRp   vdd   out_p vss   sky130_fd_pr__res_high_po w=1 l=24.1   $ 8.2 kohm, gain 12
+XRn   vdd   out_n vss   sky130_fd_pr__res_high_po w=1 l=24.1   $ 8.2 kohm, gain 12
+XMb1  out_p pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=27.4 l=0.25 ad=7.95 as=7.95 pd=55.38 ps=55.38  $ 100 uA, 5 x reference
+XMb2  out_n pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=27.4 l=0.25 ad=7.95 as=7.95 pd=55.38 ps=55.38  $ 100 uA, 5 x reference
+
+* ------------------------------------------------------------------------------
+* PMOS reference
+* ------------------------------------------------------------------------------
+* The reference current comes off nbias, so pgate rises to vdd and the
+* sources stop when the tail is off.
+XMpd  pgate pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=4.5  l=0.25 ad=1.31 as=1.31 pd=9.58  ps=9.58   $ diode for 20 uA
+XMr   pgate nbias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 20 uA reference
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+Cwp   out_p vss  3f   $ wire estimate
+Cwn   out_n vss  3f   $ wire estimate
+Cwt   tail  vss  2f   $ wire estimate
+.ends error_amp

@@ -1,0 +1,226 @@
+# ==============================================================================
+# test_edges.py   Known answers for the edge-based bench figures
+# ==============================================================================
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import edges  # noqa: E402
+
+PERIOD = 1 / 1.2e9
+END = 300e-9
+STEP_TIME = END - 60e-9
+VDD = 1.8
+
+
+# ==============================================================================
+# Synthetic waveforms
+# ==============================================================================
+def trapezoid(time, rises, falls, edge=100e-12, low=0.0, high=1.0):
+    points = [(t - edge / 2, low) for t in rises] + [(t + edge / 2, high) for t in rises]
+    points += [(t - edge / 2, high) for t in falls] + [(t + edge / 2, low) for t in falls]
+    points.sort()
+    first = low if not points or points[0][1] == low else high
+    pt = [time[0]] + [p[0] for p in points] + [time[-1]]
+    pv = [first] + [p[1] for p in points] + [points[-1][1] if points else low]
+    return np.interp(time, pt, pv)
+
+
+def clock_edges(offset, count, shift=lambda t: 0.0):
+    rises = np.array([offset + k * PERIOD for k in range(count)])
+    falls = rises + PERIOD / 2
+    return (np.array([t + shift(t) for t in rises]),
+            np.array([t + shift(t) for t in falls]))
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def wake_vectors(rise_error=0.0, fall_error=0.0, pattern=(0.0, 0.0, 0.0),
+                 vco_edge=100e-12, overshoot=0.0, ready_at=100e-9, early=(0.0, 0.0)):
+    time = np.arange(0, END, 2e-12)
+    count = int(END / PERIOD) + 2
+
+    def step(t):
+        return 50e-12 if t >= STEP_TIME else 0.0
+
+    def follow(t):
+        if t < early[1]:
+            return early[0]
+        if t < STEP_TIME:
+            return 0.0
+        if t < STEP_TIME + 10e-9:
+            return 50e-12 * (1 + overshoot)
+        return 50e-12
+
+    src_r, src_f = clock_edges(0.0, count, step)
+    ref_r, ref_f = clock_edges(80e-12, count, step)
+    vco_r, vco_f = clock_edges(80e-12 + PERIOD / 4, count, follow)
+    vco_r = vco_r + rise_error + np.resize(pattern, len(vco_r))
+    vco_f = vco_f + fall_error + np.resize(pattern, len(vco_f))
+
+    ref = trapezoid(time, ref_r, ref_f, low=1.2, high=1.5)
+    vco = trapezoid(time, vco_r, vco_f, edge=vco_edge, low=1.2, high=1.5)
+    return {
+        "time": time,
+        "src": trapezoid(time, src_r, src_f, 150e-12, 0.6, 1.2),
+        "ref_p": ref, "ref_n": 2.7 - ref,
+        "vco_p": vco, "vco_n": 2.7 - vco,
+        "en": trapezoid(time, [20e-9], [], 100e-12, 0, VDD),
+        "ready": trapezoid(time, [ready_at], [], 100e-12, 0, VDD),
+    }
+
+
+# ==============================================================================
+# Phase error and lock
+# ==============================================================================
+def test_static_error_known_answer():
+    figures = edges.wake_figures(wake_vectors(rise_error=7e-12, fall_error=7e-12))
+    assert figures["static_ps"] == pytest.approx(7.0, abs=0.2)
+    assert figures["locked"] == 1
+    assert figures["ready_ns"] == pytest.approx(80.0, abs=0.1)
+
+
+def test_static_error_sign():
+    figures = edges.wake_figures(wake_vectors(rise_error=-7e-12, fall_error=-7e-12))
+    assert figures["static_ps"] == pytest.approx(-7.0, abs=0.2)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(5e-12, -9e-12, -9.0), (9e-12, -5e-12, 9.0)])
+def test_static_error_takes_worse_edge(rise, fall, expected):
+    figures = edges.wake_figures(wake_vectors(rise_error=rise, fall_error=fall))
+    assert figures["static_ps"] == pytest.approx(expected, abs=0.2)
+
+
+def test_ring_cycle_average_removes_pattern():
+    figures = edges.wake_figures(wake_vectors(pattern=(6e-12, -3e-12, -3e-12)))
+    assert figures["static_ps"] == pytest.approx(0.0, abs=0.2)
+    assert figures["spread_ps"] < 0.5
+
+
+def test_ring_average_known_answer():
+    times = np.arange(6.0)
+    _, mean = edges.ring_average(times, np.array([3.0, 0.0, 0.0, 3.0, 0.0, 0.0]))
+    assert np.allclose(mean, 1.0)
+
+
+def test_lock_time_known_answer():
+    figures = edges.wake_figures(wake_vectors(early=(100e-12, 60e-9)))
+    assert figures["lock_ns"] == pytest.approx(40.0, abs=2.0)
+    assert figures["settle_ps"] < 0.5
+
+
+def test_not_ready_is_not_locked():
+    figures = edges.wake_figures(wake_vectors(ready_at=END + 1e-9))
+    assert figures["locked"] == 0
+    assert "ready_ns" not in figures
+
+
+def test_step_overshoot_known_answer():
+    figures = edges.wake_figures(wake_vectors(overshoot=0.2))
+    assert figures["step_overshoot_pct"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_step_without_overshoot_reads_zero():
+    figures = edges.wake_figures(wake_vectors(overshoot=0.0))
+    assert figures["step_overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("vco_edge, expected", [(200e-12, 2.0), (50e-12, 0.5)])
+def test_edge_ratio_known_answer(vco_edge, expected):
+    figures = edges.wake_figures(wake_vectors(vco_edge=vco_edge))
+    assert figures["edge_ratio"] == pytest.approx(expected, rel=0.05)
+
+
+def test_phase_error_wraps_about_quadrature():
+    reference = np.array([0.0, PERIOD, 2 * PERIOD])
+    output = reference + PERIOD / 4 - 10e-12
+    _, error = edges.phase_error(reference, output, PERIOD)
+    assert np.allclose(error, -10e-12)
+
+
+# ==============================================================================
+# TIE
+# ==============================================================================
+def ripple_vectors(modulation):
+    time = np.arange(0, 200e-9, 2e-12)
+    count = int(200e-9 / PERIOD) + 2
+    src_r, src_f = clock_edges(0.0, count)
+    out_r, out_f = clock_edges(300e-12, count, modulation)
+    out = trapezoid(time, out_r, out_f, low=1.3, high=1.6)
+    return {
+        "time": time,
+        "src": trapezoid(time, src_r, src_f, 150e-12, 0.6, 1.2),
+        "out_p": out, "out_n": 2.9 - out,
+        "en": trapezoid(time, [20e-9], [], 100e-12, 0, VDD),
+        "ready": trapezoid(time, [60e-9], [], 100e-12, 0, VDD),
+    }
+
+
+def test_tie_known_answer():
+    def wobble(t):
+        return 5e-12 * np.sin(2 * np.pi * 25e6 * t)
+    figures = edges.ripple_figures(ripple_vectors(wobble))
+    assert figures["tie_pp_ps"] == pytest.approx(10.0, abs=0.5)
+
+
+@pytest.mark.parametrize("jump_at, expected", [(100e-9, 40.0), (150e-9, 0.0), (40e-9, 0.0)])
+def test_tie_window_after_ready(jump_at, expected):
+    def jump(t):
+        return 40e-12 if t > jump_at else 0.0
+    figures = edges.ripple_figures(ripple_vectors(jump))
+    assert figures["tie_pp_ps"] == pytest.approx(expected, abs=0.5)
+
+
+def test_tie_needs_whole_window():
+    vectors = ripple_vectors(lambda t: 0.0)
+    vectors["ready"] = trapezoid(vectors["time"], [150e-9], [], 100e-12, 0, VDD)
+    with pytest.raises(edges.MeasureError):
+        edges.ripple_figures(vectors)
+
+
+# ==============================================================================
+# Bad input
+# ==============================================================================
+def test_missing_file_fails(tmp_path):
+    assert edges.main(["edges.py", "wake", str(tmp_path)]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "wake.dat"
+    write(path, {"time": [0.0, 1e-9, 2e-9], "src": [0.0, 1.0, 0.0]})
+    with open(path, "a") as handle:
+        handle.write("3e-9 nan?\n")
+    with pytest.raises(edges.MeasureError):
+        edges.load(str(path))
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "wake.dat"
+    path.write_text("time src\n0 0\n1e-9 1\n2e-9\n")
+    with pytest.raises(edges.MeasureError):
+        edges.load(str(path))
+
+
+def test_missing_vector_fails(tmp_path):
+    vectors = wake_vectors()
+    del vectors["vco_n"]
+    write(tmp_path / "wake.dat", vectors)
+    assert edges.main(["edges.py", "wake", str(tmp_path)]) == 1
+
+
+def test_whole_file_round_trip(tmp_path, capsys):
+    write(tmp_path / "wake.dat", wake_vectors(rise_error=4e-12, fall_error=4e-12))
+    assert edges.main(["edges.py", "wake", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in printed.splitlines())
+    assert values["locked"] == "1"
+    assert float(values["static_ps"]) == pytest.approx(4.0, abs=0.2)
