@@ -14,31 +14,31 @@ XMenn    en_b      en        vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.1
 * f_bad on f = 1.
 XMCQt    cq_tail   nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 40 uA at 10 uA/um
 XMCQ1    cq_a      q_p       cq_tail   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; steers 40 uA in 0.3 V
-XMCQ2    cq_b      q_n       cq_tail   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches 1
+XMCQ2    cq_b      q_n       cq_tail   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches XMCQ1
 XMCQ3    cq_a      cq_a      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; wide, keeps the pair drains up
-XMCQ4    cq_b      cq_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches 3
+XMCQ4    cq_b      cq_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches XMCQ3
 XMCQ5    q_good    cq_a      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; sources 40 uA
-XMCQ6    cq_c      cq_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches 5
+XMCQ6    cq_c      cq_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches XMCQ5
 XMCQ7    cq_c      cq_c      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 40 uA
 XMCQ8    q_good    cq_c      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; sinks 40 uA
 XMCQ9    q_good    en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; parks the output in power-down
 XMCQip   q_bad     q_good    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; drives the discharge gate
-XMCQin   q_bad     q_good    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; matches ip
+XMCQin   q_bad     q_good    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; matches XMCQip
 CwCQ     q_good    vss 2f  ; wire estimate
 CwCQb    q_bad     vss 3f  ; wire estimate
 
 XMCFt    cf_tail   nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 40 uA at 10 uA/um
 XMCF1    cf_a      f_n       cf_tail   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; steers 40 uA in 0.3 V
-XMCF2    cf_b      f_p       cf_tail   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches 1
+XMCF2    cf_b      f_p       cf_tail   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches XMCF1
 XMCF3    cf_a      cf_a      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; wide, keeps the pair drains up
-XMCF4    cf_b      cf_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches 3
+XMCF4    cf_b      cf_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches XMCF3
 XMCF5    f_good    cf_a      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; sources 40 uA
-XMCF6    cf_c      cf_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches 5
+XMCF6    cf_c      cf_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches XMCF5
 XMCF7    cf_c      cf_c      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 40 uA
 XMCF8    f_good    cf_c      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; sinks 40 uA
 XMCF9    f_good    en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; parks the output in power-down
 XMCFip   f_bad     f_good    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; drives the discharge gate
-XMCFin   f_bad     f_good    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; matches ip
+XMCFin   f_bad     f_good    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; matches XMCFip
 CwCF     f_good    vss 2f  ; wire estimate
 CwCFb    f_bad     vss 3f  ; wire estimate
 
@@ -49,8 +49,8 @@ CwCFb    f_bad     vss 3f  ; wire estimate
 * current refills it, so the hold-off scales as C / I and tracks the
 * constant-gm reference.
 XMh1     charge    nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 10 uA
-XMh2     charge    charge    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; mirror diode
-XMh3     hold      charge    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 10 uA refill
+XMh2     charge    charge    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; wide, so XMh1 keeps 0.3 V at ss_cold
+XMh3     hold      charge    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 10 uA refill
 XCh      hold      vss       sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  ; 150 fF, 14.5 ns to 0.9 V
 XMh4     hold      q_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; empties 150 fF in 0.3 ns
 XMh5     hold      f_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches h4

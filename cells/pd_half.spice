@@ -41,7 +41,7 @@ XMo1  y    sum_p   s_o  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15 ad=1.45 as=1.4
 XMo2  y    sum_n   s_o  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ weak inversion, 0.2 V margin
 XMo3  x    diff_p  s_o  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ weak inversion, 0.2 V margin
 XMo4  x    diff_n  s_o  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ weak inversion, 0.2 V margin
-XMto  s_o  nbias   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=1    ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 33 uA switched
+XMto  s_o  nbias   vss  vss  sky130_fd_pr__nfet_01v8 w=3.5 l=1    ad=1.02 as=1.02 pd=7.58  ps=7.58   $ 38 uA switched, 0.4 V/rad
 
 * ------------------------------------------------------------------------------
 * Wire estimates

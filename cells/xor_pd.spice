@@ -7,9 +7,10 @@
 * Detector halves
 * ------------------------------------------------------------------------------
 * The inputs are interchanged in the second half, so both clocks see the same
-* load and the same path.
-Xhalf1 vdd vss nbias ref_p ref_n vco_p vco_n pd_p pd_n pd_half
-Xhalf2 vdd vss nbias vco_p vco_n ref_p ref_n pd_p pd_n pd_half
+* load and the same path. The exclusive-OR current goes to pd_n, so that
+* v(pd_p)-v(pd_n) rises as the VCO falls behind quadrature.
+Xhalf1 vdd vss nbias ref_p ref_n vco_p vco_n pd_n pd_p pd_half
+Xhalf2 vdd vss nbias vco_p vco_n ref_p ref_n pd_n pd_p pd_half
 
 * ------------------------------------------------------------------------------
 * Lead-lag filter
