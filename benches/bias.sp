@@ -19,7 +19,7 @@ run
 let imir = i(Vmir)*1e6
 meas tran iend find imir at=140n
 meas tran ioff find imir at=240n
-meas tran iwake find imir at=390n
+
 let i90 = 0.9*iend
 meas tran t1 when imir=i90 rise=1
 meas tran t2 when imir=i90 td=250n rise=1

@@ -193,10 +193,9 @@ def wake_figures(vectors):
         static[rising] = float(np.mean(held))
         spread[rising] = float(np.max(held) - np.min(held))
 
-    ref_count = len(window_edges(time, reference, lock_start, step_time))
-    out_count = len(window_edges(time, output, lock_start, step_time))
     steady = max(spread.values()) < SETTLE_BAND_S
-    locked = ready_high and ref_count == out_count and steady
+    locked = ready_high and cycles_agree(time, reference, output, period,
+                                         lock_start, step_time) and steady
 
     figures = {"locked": 1 if locked else 0}
     figures["static_ps"] = worst(list(static.values())) * 1e12
@@ -234,9 +233,21 @@ def wake_figures(vectors):
     return figures
 
 
-def window_edges(time, value, start, stop):
-    edges = crossings(time, value, 0.0, True)
-    return edges[(edges >= start) & (edges < stop)]
+def cycles_agree(time, reference, output, period, start, stop):
+    """True if the output has as many cycles as the reference in a window.
+
+    The window runs from one reference edge to another. The output's window
+    is moved three quarters of a period later, which puts its ends midway
+    between the output edges of a loop locked in quadrature.
+    """
+    ref_edges = crossings(time, reference, 0.0, True)
+    out_edges = crossings(time, output, 0.0, True)
+    inside = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
+    if len(inside) < 2:
+        raise MeasureError("fewer than two reference edges in the lock window")
+    first, last = inside[0] + 0.75 * period, inside[-1] + 0.75 * period
+    count = np.count_nonzero((out_edges >= first) & (out_edges < last))
+    return count == len(inside) - 1
 
 
 # ==============================================================================

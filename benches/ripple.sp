@@ -32,9 +32,14 @@ Cloadp out_p   0  100f
 Cloadn out_n   0  100f
 
 .save v(src) v(en) v(ready) v(out_p) v(out_n)
-.tran 10p {tstop} 0 10p
+* KLU is faster on this size of circuit. XSPICE would cut trtol to 1 for the
+* lock detector's bridges, so the analog default is restored; the 20 ps
+* ceiling keeps every 150 ps edge at eight points or more.
+.option klu
+.tran 20p {tstop} 0 20p
 
 .control
+set xtrtol=7
 run
 let src = v(src)
 let en = v(en)

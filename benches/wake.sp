@@ -7,7 +7,7 @@ Fatrill wake bench
 .include cells/fatrill.spice
 
 .param fref  = 1.2e9
-.param tstop = 350n
+.param tstop = 300n
 
 * the input step falls mid-plateau, where both sources are high
 .param period = {1/fref}
@@ -40,9 +40,14 @@ Cloadn out_n   0  100f
 
 .save v(src) v(en) v(ready) v(out_p) v(out_n) i(Vdd)
 .save v(xdut.ref_p) v(xdut.ref_n) v(xdut.vco_p) v(xdut.vco_n)
-.tran 10p {tstop} 0 10p
+* KLU is faster on this size of circuit. XSPICE would cut trtol to 1 for the
+* lock detector's bridges, so the analog default is restored; the 20 ps
+* ceiling keeps every 150 ps edge at eight points or more.
+.option klu
+.tran 20p {tstop} 0 20p
 
 .control
+set xtrtol=7
 run
 let ref_p = v(xdut.ref_p)
 let ref_n = v(xdut.ref_n)

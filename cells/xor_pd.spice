@@ -15,20 +15,20 @@ Xhalf2 vdd vss nbias vco_p vco_n ref_p ref_n pd_n pd_p pd_half
 * ------------------------------------------------------------------------------
 * Lead-lag filter
 * ------------------------------------------------------------------------------
-XR1p  vdd   pd_p   vss  sky130_fd_pr__res_high_po w=1 l=28.1   $ 9.5 kohm
-XR1n  vdd   pd_n   vss  sky130_fd_pr__res_high_po w=1 l=28.1   $ 9.5 kohm
-XR2p  pd_p  zero_p vss  sky130_fd_pr__res_high_po w=2 l=1.2   $ 396 ohm, R2/(R1+R2) 1/25
-XR2n  pd_n  zero_n vss  sky130_fd_pr__res_high_po w=2 l=1.2   $ 396 ohm, R2/(R1+R2) 1/25
+XR1p  vdd   pd_p   vss  sky130_fd_pr__res_high_po w=1 l=116.1  $ 38 kohm
+XR1n  vdd   pd_n   vss  sky130_fd_pr__res_high_po w=1 l=116.1  $ 38 kohm
+XR2p  pd_p  zero_p vss  sky130_fd_pr__res_high_po w=1 l=3.7   $ 1.58 kohm, R2/(R1+R2) 1/25
+XR2n  pd_n  zero_n vss  sky130_fd_pr__res_high_po w=1 l=3.7   $ 1.58 kohm, R2/(R1+R2) 1/25
 
 * C1 is two 5 pF units in antiparallel, so each side carries one bottom plate.
-XC1a  zero_p zero_n  sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, zero near 20 MHz
-XC1b  zero_n zero_p  sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, zero near 20 MHz
+XC1a  zero_p zero_n  sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, zero near 5 MHz
+XC1b  zero_n zero_p  sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, zero near 5 MHz
 
 * ------------------------------------------------------------------------------
 * Ripple capacitor
 * ------------------------------------------------------------------------------
-XCra  pd_p  pd_n  sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF, pole near 1 GHz
-XCrb  pd_n  pd_p  sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF, pole near 1 GHz
+XCra  pd_p  pd_n  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5   $ 25 fF, pole near 1 GHz
+XCrb  pd_n  pd_p  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5   $ 25 fF, pole near 1 GHz
 
 Cwp   pd_p  vss  5f   $ wire estimate
 Cwn   pd_n  vss  5f   $ wire estimate

@@ -29,9 +29,9 @@ def trapezoid(time, rises, falls, edge=100e-12, low=0.0, high=1.0):
     return np.interp(time, pt, pv)
 
 
-def clock_edges(offset, count, shift=lambda t: 0.0):
-    rises = np.array([offset + k * PERIOD for k in range(count)])
-    falls = rises + PERIOD / 2
+def clock_edges(offset, count, shift=lambda t: 0.0, period=PERIOD):
+    rises = np.array([offset + k * period for k in range(count)])
+    falls = rises + period / 2
     return (np.array([t + shift(t) for t in rises]),
             np.array([t + shift(t) for t in falls]))
 
@@ -45,9 +45,10 @@ def write(path, columns):
 
 
 def wake_vectors(rise_error=0.0, fall_error=0.0, pattern=(0.0, 0.0, 0.0),
-                 vco_edge=100e-12, overshoot=0.0, ready_at=100e-9, early=(0.0, 0.0)):
+                 vco_edge=100e-12, overshoot=0.0, ready_at=100e-9, early=(0.0, 0.0),
+                 period=PERIOD, slip=0.0):
     time = np.arange(0, END, 2e-12)
-    count = int(END / PERIOD) + 2
+    count = int(END / period) + 2
 
     def step(t):
         return 50e-12 if t >= STEP_TIME else 0.0
@@ -61,9 +62,10 @@ def wake_vectors(rise_error=0.0, fall_error=0.0, pattern=(0.0, 0.0, 0.0),
             return 50e-12 * (1 + overshoot)
         return 50e-12
 
-    src_r, src_f = clock_edges(0.0, count, step)
-    ref_r, ref_f = clock_edges(80e-12, count, step)
-    vco_r, vco_f = clock_edges(80e-12 + PERIOD / 4, count, follow)
+    src_r, src_f = clock_edges(0.0, count, step, period)
+    ref_r, ref_f = clock_edges(80e-12, count, step, period)
+    vco_r, vco_f = clock_edges(80e-12 + period / 4, count,
+                               lambda t: follow(t - period / 4), period * (1 + slip))
     vco_r = vco_r + rise_error + np.resize(pattern, len(vco_r))
     vco_f = vco_f + fall_error + np.resize(pattern, len(vco_f))
 
@@ -116,6 +118,18 @@ def test_lock_time_known_answer():
     figures = edges.wake_figures(wake_vectors(early=(100e-12, 60e-9)))
     assert figures["lock_ns"] == pytest.approx(40.0, abs=2.0)
     assert figures["settle_ps"] < 0.5
+
+
+@pytest.mark.parametrize("frequency", [1.14e9, 1.26e9])
+def test_locked_at_range_ends(frequency):
+    figures = edges.wake_figures(wake_vectors(period=1 / frequency))
+    assert figures["locked"] == 1
+    assert figures["static_ps"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_slipping_loop_is_not_locked():
+    figures = edges.wake_figures(wake_vectors(slip=0.01))
+    assert figures["locked"] == 0
 
 
 def test_not_ready_is_not_locked():
