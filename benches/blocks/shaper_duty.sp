@@ -2,7 +2,8 @@ Fatrill shaper duty bench
 * ==============================================================================
 * shaper_duty.sp   Shaped reference: duty, swing and edge time
 * ==============================================================================
-.param amp = 0.6
+.param full = 0
+.param amp  = {full > 0.5 ? vdd : 0.6}
 .param period = 833.33p
 .csparam vdd = {vdd}
 
