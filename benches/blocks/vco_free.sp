@@ -31,7 +31,7 @@ Clp    out_p  0      30f
 Cln    out_n  0      30f
 
 .save v(out_p) v(out_n) i(Vdd)
-.tran 10p 45n 0 10p
+.tran 10p 52n 0 10p
 
 .control
 * centre
