@@ -39,7 +39,7 @@ test: unit signoff
 # Design runs
 # ==============================================================================
 wake: rtl
-	$(SIGNOFF) sim signoff/fatrill.toml wake --corner $(CORNER)
+	$(SIGNOFF) sim signoff/fatrill.toml wake --corner $(CORNER) --samples 0
 
 sim: rtl
 	$(SIGNOFF) sim signoff/fatrill.toml $(BENCH) --corner $(CORNER)
