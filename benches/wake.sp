@@ -7,7 +7,7 @@ Fatrill wake bench
 .include cells/fatrill.spice
 
 .param fref  = 1.2e9
-.param tstop = 300n
+.param tstop = 280n
 
 * the input step falls mid-plateau, where both sources are high
 .param period = {1/fref}

@@ -107,9 +107,11 @@ the reference does not give at ss_cold and ff_hot.
      - A 350 ns run at a 1 ps step takes 5 minutes.
      - minor
      - Truncation-error control with a step ceiling, CPU time measured.
-     - One ``wake`` run at ss_cold on one core: 106 s (300 ns, 20 ps
-       ceiling, KLU, ``xtrtol`` 7); 197 s with the plan's 10 ps ceiling
-       (design note 5.3).
+     - One ``wake`` run at ss_cold, alone on one core (ngspice's own
+       analysis time): 93 s for the 280 ns deck with a 20 ps ceiling, KLU
+       and ``xtrtol`` 7; 197 s for a 300 ns deck with the plan's 10 ps
+       ceiling (design note 5.3). The whole CI run took 9.4 minutes on 8
+       cores.
    * - R12
      - Block currents did not add up.
      - minor
