@@ -14,7 +14,8 @@ the plan, and the faults that could be shown with a failing case were fixed in
 the plan. A second review of the plan added three cases (S1 to S3). The table
 below gives each finding, its severity, the fix, and the test or run that now
 covers it. Every run named here is a ``signoff sim`` or ``signoff run`` of the
-schematic (no layout exists yet). Block benches whose ``nbias`` is made in the
+schematic (no layout exists yet). "CI run" means ``bash .ci/run`` in a clean
+clone of commit 29fb49c. Block benches whose ``nbias`` is made in the
 bench say so, because their tails then carry 10 uA/um at every corner, which
 the reference does not give at ss_cold and ff_hot.
 
@@ -55,8 +56,8 @@ the reference does not give at ss_cold and ff_hot.
      - K raised, and ``static_phase_range`` holds 1.14 and 1.26 GHz.
      - Measured at tt: detector 0.366 V/rad (``pd_curve``), amplifier 8.0
        (``amp_ac``), Kvco 613 MHz/V (``vco_free``), so K is about
-       1.80 GHz/rad. ``wake`` at tt: static error -13.0 ps at 1.14 GHz and
-       14.7 ps at 1.26 GHz (``signoff run``, section 3 of the README).
+       1.80 GHz/rad. ``wake`` at tt: static error -13.5 ps at 1.14 GHz and
+       14.8 ps at 1.26 GHz (the CI run).
    * - R5
      - Equal coarse steps cannot centre both extremes, and temperature and
        passive skew move the VCO by up to 25 %.
@@ -70,7 +71,7 @@ the reference does not give at ss_cold and ff_hot.
      - A real detector curve gives less lock-in range than the triangle.
      - serious
      - Lock-in from the simulated curve, worst starts in the model first.
-     - ``wake`` locks at 1.14, 1.2 and 1.26 GHz at tt (``signoff run``).
+     - ``wake`` locks at 1.14, 1.2 and 1.26 GHz at tt (the CI run).
        The model is not built yet, so the lock-in check on the simulated
        curve waits for it.
    * - R7
@@ -78,8 +79,8 @@ the reference does not give at ss_cold and ff_hot.
        ready rises before lock.
      - serious
      - Hold-off of 12 to 20 ns in ``level_conv``.
-     - Row ``holdoff_window`` (``holdoff`` bench, bench ``nbias``): 15.5 ns at
-       tt, in CI at every corner. The beat sweep waits for the lock
+     - Row ``holdoff_window`` (``holdoff`` bench, bench ``nbias``): 14.2 to
+       18.8 ns over the three corners (the CI run). The beat sweep waits for the lock
        detector's bench.
    * - R8
      - A balanced ring starts from rounding after 32 to 40 ns; an unclocked
@@ -95,14 +96,14 @@ the reference does not give at ss_cold and ff_hot.
      - serious
      - Shaper drives a copy of the VCO's output slice, dummy clock pairs and
        a dummy output buffer on the shaped side.
-     - ``wake`` prints ``edge_ratio``: 0.94 at tt (``signoff run``).
+     - ``wake`` prints ``edge_ratio``: 0.94 at tt (the CI run).
    * - R10
      - The edge-combining pattern reads as extra overshoot on a 20 ps step.
      - serious
      - Phase error averaged over each ring cycle, 50 ps step, 60 degrees of
        margin as the target.
      - ``tests/test_edges.py``: ring average and pattern tests.
-       ``loop_step`` reads 18.9 % at tt.
+       ``loop_step`` reads 18.9 % at tt (the CI run).
    * - R11
      - A 350 ns run at a 1 ps step takes 5 minutes.
      - minor
@@ -110,13 +111,13 @@ the reference does not give at ss_cold and ff_hot.
      - One ``wake`` run at ss_cold, alone on one core (ngspice's own
        analysis time): 93 s for the 280 ns deck with a 20 ps ceiling, KLU
        and ``xtrtol`` 7; 197 s for a 300 ns deck with the plan's 10 ps
-       ceiling (design note 5.3). The whole CI run took 9.4 minutes on 8
+       ceiling (design note 5.3). The whole CI run took 8.9 minutes on 8
        cores.
    * - R12
      - Block currents did not add up.
      - minor
      - Table corrected.
-     - ``wake`` power at tt: 11.34 mW (``signoff run``).
+     - ``wake`` power at tt: 11.34 mW (the CI run).
    * - S1
      - A part midway between two coarse codes, or at a temperature extreme,
        starts further off than the lock-in range and the static budget
@@ -141,7 +142,8 @@ the reference does not give at ss_cold and ff_hot.
      - A second flip-flop samples on the VCO's falling edge, where a locked
        loop reads 0, and any 1 there pulls ``lock_ind`` low.
      - Rows ``stuck_input_high`` and ``stuck_input_low`` (``no_input``
-       bench): ready stays low at tt, ss_cold and ff_hot.
+       bench, bench ``nbias``): ready stays low at tt, ss_cold and ff_hot
+       (the CI run).
 
 2. Detector and Amplifier at tt
 ===============================

@@ -43,11 +43,40 @@ The macro has the ports below.
 
 ## 2. Results
 
-The table is `spec/table.md` of the run `signoff run signoff/fatrill.toml`
-named below, on the schematic (no block is drawn yet). Rows that are missed
-stand in `signoff/pending` with their reason.
+The table below is `build/signoff/fatrill/spec/table.md` of `signoff run
+signoff/fatrill.toml` as run by `bash .ci/run` in a clean clone of commit
+29fb49c on 2026-12-21, on the schematic (no block is drawn yet). The whole CI
+run took 8.9 minutes on 8 cores. Rows that are missed stand in
+`signoff/pending` with their reason; the corners, the mismatch spread, the
+model, the lock detector's own benches and the layout come next.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Locks from enable at 1.2 GHz, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Locks from enable at 1.2 GHz | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
+| Locks from enable at 1.14 and 1.26 GHz, with the corner's coarse code | at least 1 | 0 |  | ss_cold fref=1140000000.0 | 0 | 1 | missed on the schematic |
+| Ready after enable | at most 150 |  | ns |  |  |  | not measured |
+| Phase error after ready, from its final value | at most 30 |  | ps |  |  |  | not measured |
+| Static phase error from quadrature, untrimmed | at least -15, at most 15 | -46.193 | ps | ss_cold | -46.193 | 25.928 | missed on the schematic |
+| Static phase error from quadrature at 1.14 and 1.26 GHz, untrimmed | at least -15, at most 15 | 88.016 | ps | ss_cold fref=1140000000.0 | -26.986 | 88.016 | missed on the schematic |
+| Output swing, peak-to-peak differential, 100 fF per side | at least 300 | 231.14 | mV | ss_cold | 231.14 | 1119.5 | missed on the schematic |
+| Supply power, locked | at most 18 | 11.341 | mW | tt | 11.341 | 11.341 | met on the schematic |
+| Output TIE against the input for 80 ns after ready, 30 mV 25 MHz supply ripple | at most 20 |  | ps |  |  |  | not measured |
+| Supply current powered down, bench clock held | at most 5 | 1.0152 | uA | ff_hot | 1.0152 | 1.0152 | met on the schematic |
+| Output phase overshoot after an input phase step, locked | at most 25 | 690.49 | % | ss_cold | 18.903 | 690.49 | missed on the schematic |
+| Reference start-up, after enable and after a supply ramp | at most 50 | 28.581 | ns | ss_cold | 18.3 | 28.581 | met on the schematic |
+| Reference current after start-up, clear of the zero state | at least 5 | 8.7158 | uA | ss_cold | 8.7158 | 37.194 | met on the schematic |
+| Ready after enable, every mismatch sample | at most 150 | 93.061 | ns | tt sample 2 | 83.041 | 93.061 | met on the schematic |
+| Static phase error under mismatch, mean and three sigma, untrimmed | at least -15, at most 15 | 84.768 | ps | tt, 3sigma of 16 samples | -74.102 | 84.768 | missed on the schematic (stretch) |
+| Model wake-to-lock time against the transistors | at most 25 |  | % |  |  |  | not measured |
+| Lock detector bench, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Lock detector reset test, unknown outputs | at most 0 |  |  |  |  |  | not measured |
+| Lock detector routed, violations | at most 0 |  |  |  |  |  | not measured |
+| Lock detector setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Lock detector hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| lock_ind returns high 12 to 20 ns after one bad sample | at least 12, at most 20 | 18.845 | ns | ss_cold | 14.223 | 18.845 | met on the schematic |
+| No ready while the shaped input is stuck high and the VCO runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| No ready while the shaped input is stuck low and the VCO runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ## 3. Getting Started
 
