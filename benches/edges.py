@@ -180,11 +180,11 @@ def wake_figures(vectors):
     ready_edges = ready_edges[ready_edges > enable_time]
     ready_high = bool(np.interp(step_time, time, ready) > supply / 2)
 
-    averaged = {}
-    for rising in (True, False):
-        ref_edges = crossings(time, reference, 0.0, rising)
-        out_edges = crossings(time, output, 0.0, rising)
-        averaged[rising] = ring_average(*phase_error(ref_edges, out_edges, period))
+    edges = {rising: (crossings(time, reference, 0.0, rising),
+                      crossings(time, output, 0.0, rising))
+             for rising in (True, False)}
+    averaged = {rising: ring_average(*phase_error(ref_edges, out_edges, period))
+                for rising, (ref_edges, out_edges) in edges.items()}
 
     static = {}
     spread = {}
@@ -194,8 +194,8 @@ def wake_figures(vectors):
         spread[rising] = float(np.max(held) - np.min(held))
 
     steady = max(spread.values()) < SETTLE_BAND_S
-    locked = ready_high and cycles_agree(time, reference, output, period,
-                                         lock_start, step_time) and steady
+    locked = ready_high and cycles_agree(*edges[True], period, lock_start,
+                                         step_time) and steady
 
     figures = {"locked": 1 if locked else 0}
     figures["static_ps"] = worst(list(static.values())) * 1e12
@@ -233,15 +233,13 @@ def wake_figures(vectors):
     return figures
 
 
-def cycles_agree(time, reference, output, period, start, stop):
+def cycles_agree(ref_edges, out_edges, period, start, stop):
     """True if the output has as many cycles as the reference in a window.
 
     The window runs from one reference edge to another. The output's window
     is moved three quarters of a period later, which puts its ends midway
     between the output edges of a loop locked in quadrature.
     """
-    ref_edges = crossings(time, reference, 0.0, True)
-    out_edges = crossings(time, output, 0.0, True)
     inside = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
     if len(inside) < 2:
         raise MeasureError("fewer than two reference edges in the lock window")
