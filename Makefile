@@ -26,12 +26,15 @@ build/rtl/lockdet.vvp: rtl/lockdet.sv
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole; the loop stops at the first that fails.
+# Every configuration runs whole, and the target fails after the last one
+# if any of them failed.
 signoff: rtl
-	@for config in $(CONFIGS); do \
+	@failed=""; \
+	for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		$(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 test: unit signoff
 

@@ -7,7 +7,8 @@
 Usage: edges.py wake|ripple [RUN_FOLDER]
 
 The run folder defaults to $SIGNOFF_DIR. The deck writes BENCH.dat there with
-wrdata (single time scale, vector names on the first line).
+wrdata (single time scale, vector names on the first line). The wake deck
+also writes the time of its input step as the constant vector step_at.
 """
 
 import math
@@ -17,7 +18,6 @@ import sys
 import numpy as np
 
 LOCK_WINDOW_S = 40e-9
-STEP_BEFORE_END_S = 60e-9
 STEP_S = 50e-12
 TIE_WINDOW_S = 80e-9
 SETTLE_BAND_S = 30e-12
@@ -168,7 +168,7 @@ def wake_figures(vectors):
     source_mid = 0.5 * (np.min(source) + np.max(source))
     period = mean_period(crossings(time, source, source_mid))
     end = time[-1]
-    step_time = end - STEP_BEFORE_END_S
+    step_time = step_at(vectors)
     lock_start = step_time - LOCK_WINDOW_S
 
     enable_edges = crossings(time, enable, supply / 2)
@@ -231,6 +231,18 @@ def wake_figures(vectors):
         overshoot.append(max(peak, 0.0) / STEP_S * 100)
     figures["step_overshoot_pct"] = max(overshoot)
     return figures
+
+
+def step_at(vectors):
+    """The deck's input step time, which must fall inside the run."""
+    values = vector(vectors, "step_at")
+    if np.ptp(values) > 0:
+        raise MeasureError("step_at is not constant")
+    step_time = float(values[0])
+    time = vector(vectors, "time")
+    if not time[0] + LOCK_WINDOW_S <= step_time < time[-1]:
+        raise MeasureError(f"step at {step_time * 1e9:.1f} ns leaves no lock window or no step")
+    return step_time
 
 
 def cycles_agree(ref_edges, out_edges, period, start, stop):

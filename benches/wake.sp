@@ -56,9 +56,10 @@ let vco_n = v(xdut.vco_n)
 let src = v(src)
 let en = v(en)
 let ready = v(ready)
+let step_at = 0*time + tstep
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat src ref_p ref_n vco_p vco_n en ready
+wrdata wake.dat src ref_p ref_n vco_p vco_n en ready step_at
 
 let start = tstep - 40n
 let supply = -i(Vdd)*vsupply

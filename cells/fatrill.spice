@@ -29,13 +29,16 @@ Xconv    vdd vss nbias en q_p q_n f_p f_n lock_ind level_conv
 Xlockdet vdd vss en clk_bench lock_ind ready lockdet
 
 * wire estimates
-Cw_ref_p ref_p vss 5f   $ wire estimate
-Cw_ref_n ref_n vss 5f   $ wire estimate
-Cw_vco_p vco_p vss 5f   $ wire estimate
-Cw_vco_n vco_n vss 5f   $ wire estimate
-Cw_pd_p  pd_p  vss 2f   $ wire estimate
-Cw_pd_n  pd_n  vss 2f   $ wire estimate
-Cw_vc_p  vc_p  vss 3f   $ wire estimate
-Cw_vc_n  vc_n  vss 3f   $ wire estimate
-Cw_nbias nbias vss 50f  $ wire estimate, routed to every block
+* Floorplan sketch: shaper, detector and filter, amplifier, VCO core and
+* output buffer in a row about 420 um long, lock latch and level converter
+* beside the detector. Metal 2 at 0.1 fF/um plus 1 fF of vias per net.
+Cw_ref_p ref_p vss 9f   $ 80 um, shaper to detector, latch and dummy buffer
+Cw_ref_n ref_n vss 9f   $ 80 um, shaper to detector, latch and dummy buffer
+Cw_vco_p vco_p vss 11f  $ 100 um, core back to detector and latch, and to buffer
+Cw_vco_n vco_n vss 11f  $ 100 um, core back to detector and latch, and to buffer
+Cw_pd_p  pd_p  vss 4f   $ 30 um, filter to amplifier
+Cw_pd_n  pd_n  vss 4f   $ 30 um, filter to amplifier
+Cw_vc_p  vc_p  vss 5f   $ 40 um, amplifier to core
+Cw_vc_n  vc_n  vss 5f   $ 40 um, amplifier to core
+Cw_nbias nbias vss 50f  $ 450 um, routed to every block
 .ends fatrill

@@ -4,8 +4,7 @@
 `timescale 1ns/1ps
 
 module lockdet #(
-    parameter int HIGH_COUNT = 3,
-    parameter int LOW_COUNT  = 2
+    parameter int HIGH_COUNT = 3
 ) (
     input  logic clk,
     input  logic en,
@@ -13,12 +12,11 @@ module lockdet #(
     output logic ready
 );
 
-    localparam int WIDTH = $clog2((HIGH_COUNT > LOW_COUNT ? HIGH_COUNT : LOW_COUNT) + 1);
+    localparam int WIDTH = $clog2(HIGH_COUNT + 1);
 
     logic             sync_first;
     logic             sync_second;
     logic [WIDTH-1:0] high_run;
-    logic [WIDTH-1:0] low_run;
 
     // Synchroniser
     always_ff @(posedge clk or negedge en) begin
@@ -31,26 +29,21 @@ module lockdet #(
         end
     end
 
-    // Run counters and ready
+    // Run counter and ready
     // The reset is asynchronous because clk may be held while the macro
-    // is powered down.
+    // is powered down. One low sample clears ready, because the hold-off
+    // keeps lock_ind low for longer than a bench clock period after a slip.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             high_run <= '0;
-            low_run  <= '0;
             ready    <= 1'b0;
-        end else if (sync_second) begin
-            low_run <= '0;
-            if (high_run < WIDTH'(HIGH_COUNT - 1))
-                high_run <= high_run + 1'b1;
-            else
-                ready <= 1'b1;
-        end else begin
+        end else if (!sync_second) begin
             high_run <= '0;
-            if (low_run < WIDTH'(LOW_COUNT - 1))
-                low_run <= low_run + 1'b1;
-            else
-                ready <= 1'b0;
+            ready    <= 1'b0;
+        end else if (high_run < WIDTH'(HIGH_COUNT - 1)) begin
+            high_run <= high_run + 1'b1;
+        end else begin
+            ready <= 1'b1;
         end
     end
 

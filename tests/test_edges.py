@@ -46,26 +46,41 @@ def write(path, columns):
 
 def wake_vectors(rise_error=0.0, fall_error=0.0, pattern=(0.0, 0.0, 0.0),
                  vco_edge=100e-12, overshoot=0.0, ready_at=100e-9, early=(0.0, 0.0),
-                 period=PERIOD, slip=0.0):
+                 period=PERIOD, slip=0.0, step_time=STEP_TIME, fall_early=None,
+                 fall_overshoot=None):
+    """A locked loop's detector inputs, with the disturbances named.
+
+    early holds the output edges off by a value until a time, and
+    fall_early does so for the falling edges alone where it is given;
+    overshoot and fall_overshoot likewise give the output's first 10 ns after
+    the step that much more than the step.
+    """
     time = np.arange(0, END, 2e-12)
     count = int(END / period) + 2
+    if fall_overshoot is None:
+        fall_overshoot = overshoot
+    if fall_early is None:
+        fall_early = early
 
     def step(t):
-        return 50e-12 if t >= STEP_TIME else 0.0
+        return 50e-12 if t >= step_time else 0.0
 
-    def follow(t):
-        if t < early[1]:
-            return early[0]
-        if t < STEP_TIME:
+    def follow(t, extra, hold):
+        if t < hold[1]:
+            return hold[0]
+        if t < step_time:
             return 0.0
-        if t < STEP_TIME + 10e-9:
-            return 50e-12 * (1 + overshoot)
+        if t < step_time + 10e-9:
+            return 50e-12 * (1 + extra)
         return 50e-12
 
     src_r, src_f = clock_edges(0.0, count, step, period)
     ref_r, ref_f = clock_edges(80e-12, count, step, period)
-    vco_r, vco_f = clock_edges(80e-12 + period / 4, count,
-                               lambda t: follow(t - period / 4), period * (1 + slip))
+    vco_r, _ = clock_edges(80e-12 + period / 4, count,
+                           lambda t: follow(t - period / 4, overshoot, early), period * (1 + slip))
+    _, vco_f = clock_edges(80e-12 + period / 4, count,
+                           lambda t: follow(t - period / 4, fall_overshoot, fall_early),
+                           period * (1 + slip))
     vco_r = vco_r + rise_error + np.resize(pattern, len(vco_r))
     vco_f = vco_f + fall_error + np.resize(pattern, len(vco_f))
 
@@ -78,6 +93,7 @@ def wake_vectors(rise_error=0.0, fall_error=0.0, pattern=(0.0, 0.0, 0.0),
         "vco_p": vco, "vco_n": 2.7 - vco,
         "en": trapezoid(time, [20e-9], [], 100e-12, 0, VDD),
         "ready": trapezoid(time, [ready_at], [], 100e-12, 0, VDD),
+        "step_at": np.full(len(time), step_time),
     }
 
 
@@ -120,6 +136,36 @@ def test_lock_time_known_answer():
     assert figures["settle_ps"] < 0.5
 
 
+@pytest.mark.parametrize("rise_until, fall_until", [(60e-9, 90e-9), (90e-9, 60e-9)])
+def test_lock_time_takes_later_edge(rise_until, fall_until):
+    figures = edges.wake_figures(wake_vectors(early=(100e-12, rise_until),
+                                              fall_early=(100e-12, fall_until)))
+    assert figures["lock_ns"] == pytest.approx(70.0, abs=2.0)
+
+
+def test_settling_known_answer():
+    figures = edges.wake_figures(wake_vectors(early=(12e-12, 130e-9)))
+    assert figures["settle_ps"] == pytest.approx(12.0, abs=0.3)
+    assert figures["static_ps"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_settling_counts_either_sign():
+    figures = edges.wake_figures(wake_vectors(early=(-12e-12, 130e-9)))
+    assert figures["settle_ps"] == pytest.approx(12.0, abs=0.3)
+
+
+@pytest.mark.parametrize("rise_off, fall_off", [(12e-12, 0.0), (0.0, 12e-12)])
+def test_settling_takes_worse_edge(rise_off, fall_off):
+    figures = edges.wake_figures(wake_vectors(early=(rise_off, 130e-9),
+                                              fall_early=(fall_off, 130e-9)))
+    assert figures["settle_ps"] == pytest.approx(12.0, abs=0.3)
+
+
+def test_settling_starts_at_ready():
+    figures = edges.wake_figures(wake_vectors(early=(12e-12, 130e-9), ready_at=150e-9))
+    assert figures["settle_ps"] == pytest.approx(0.0, abs=0.3)
+
+
 @pytest.mark.parametrize("frequency", [1.14e9, 1.26e9])
 def test_locked_at_range_ends(frequency):
     figures = edges.wake_figures(wake_vectors(period=1 / frequency))
@@ -146,6 +192,33 @@ def test_step_overshoot_known_answer():
 def test_step_without_overshoot_reads_zero():
     figures = edges.wake_figures(wake_vectors(overshoot=0.0))
     assert figures["step_overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3, 0.1), (0.1, 0.3)])
+def test_step_overshoot_takes_worse_edge(rise, fall):
+    figures = edges.wake_figures(wake_vectors(overshoot=rise, fall_overshoot=fall))
+    assert figures["step_overshoot_pct"] == pytest.approx(30.0, abs=1.0)
+
+
+def test_step_time_comes_from_the_deck():
+    figures = edges.wake_figures(wake_vectors(overshoot=0.2, rise_error=5e-12,
+                                              fall_error=5e-12, step_time=STEP_TIME - 20e-9))
+    assert figures["step_overshoot_pct"] == pytest.approx(20.0, abs=1.0)
+    assert figures["static_ps"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_missing_step_time_fails():
+    vectors = wake_vectors()
+    del vectors["step_at"]
+    with pytest.raises(edges.MeasureError):
+        edges.wake_figures(vectors)
+
+
+def test_step_time_outside_run_fails():
+    vectors = wake_vectors()
+    vectors["step_at"] = np.full(len(vectors["time"]), END + 1e-9)
+    with pytest.raises(edges.MeasureError):
+        edges.wake_figures(vectors)
 
 
 @pytest.mark.parametrize("vco_edge, expected", [(200e-12, 2.0), (50e-12, 0.5)])
@@ -183,6 +256,25 @@ def test_tie_known_answer():
     def wobble(t):
         return 5e-12 * np.sin(2 * np.pi * 25e6 * t)
     figures = edges.ripple_figures(ripple_vectors(wobble))
+    assert figures["tie_pp_ps"] == pytest.approx(10.0, abs=0.5)
+
+
+@pytest.mark.parametrize("rise_pp, fall_pp", [(10e-12, 6e-12), (6e-12, 10e-12)])
+def test_tie_takes_worse_edge(rise_pp, fall_pp):
+    time = np.arange(0, 200e-9, 2e-12)
+    count = int(200e-9 / PERIOD) + 2
+    src_r, src_f = clock_edges(0.0, count)
+    out_r, _ = clock_edges(300e-12, count, lambda t: rise_pp / 2 * np.sin(2 * np.pi * 25e6 * t))
+    _, out_f = clock_edges(300e-12, count, lambda t: fall_pp / 2 * np.sin(2 * np.pi * 25e6 * t))
+    out = trapezoid(time, out_r, out_f, low=1.3, high=1.6)
+    vectors = {
+        "time": time,
+        "src": trapezoid(time, src_r, src_f, 150e-12, 0.6, 1.2),
+        "out_p": out, "out_n": 2.9 - out,
+        "en": trapezoid(time, [20e-9], [], 100e-12, 0, VDD),
+        "ready": trapezoid(time, [60e-9], [], 100e-12, 0, VDD),
+    }
+    figures = edges.ripple_figures(vectors)
     assert figures["tie_pp_ps"] == pytest.approx(10.0, abs=0.5)
 
 

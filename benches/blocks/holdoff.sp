@@ -7,8 +7,8 @@ holdoff: lock latch, level converter and lock detector in a row
 .param per   = {1/1.2g}
 .param edge  = 150p
 .param rsrc  = 300
-.param high  = {vdd-0.3}
-.param low   = {vdd-0.6}
+.param high  = {vdd-vdd/6}
+.param low   = {vdd-vdd/3}
 .param swing = {high-low}
 .param start = 1n
 .param bad   = {start+180*per}
@@ -19,8 +19,7 @@ holdoff: lock latch, level converter and lock detector in a row
 * ------------------------------------------------------------------------------
 Vdd      vdd      0  {vdd}
 Ven      en       0  pwl(0 0 20n 0 20.1n {vdd})
-Ibias    vdd      nbias  pwl(0 0 20n 0 20.1n 10u)
-XMbias   nbias    nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbias    vdd      0  en nbias bias
 
 Vbench   bench_s  0  pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
 Rbench   bench_s  clk_bench 50
@@ -85,6 +84,7 @@ let holdoff_ns = (lock_back-sample)*1e9
 
 meas tran ready_min min ready_rel from=$&bad_t to=$&stop_t
 let ready_low_ns = 0
+let ready_cleared = ready_min lt 0.5
 if ready_min < 0.5
   meas tran ready_fall when ready_rel=0.5 fall=1 td=$&bad_t
   meas tran ready_rise when ready_rel=0.5 rise=1 td=$&bad_t
@@ -94,6 +94,7 @@ end
 echo "first_ready_ns = $&first_ready_ns"
 echo "holdoff_ns = $&holdoff_ns"
 echo "ready_low_ns = $&ready_low_ns"
+echo "ready_cleared = $&ready_cleared"
 echo "q_reset_ok = $&q_reset_ok"
 .endc
 .end
