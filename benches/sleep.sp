@@ -1,7 +1,10 @@
-Fatrill power-down bench
+Fatrill power-down bench, analog blocks only
 * ==============================================================================
 * sleep.sp   Supply current with en low and the bench clock held
 * ==============================================================================
+* The lock detector runs here as RTL, so its leakage is not in idle_ua. It
+* is added from the routed netlist once the detector has been through the
+* flow.
 .include cells/xor_pd.spice
 .include rtl/lockdet_cosim.spice
 .include cells/fatrill.spice

@@ -3,12 +3,10 @@ Fatrill VCO core edge-combining bench
 * vco_core.sp   Output period spread over a ring cycle, centre control
 * ==============================================================================
 
-* supply, enable and tail bias
-* The reference is stepped with en into a diode of the bias cell's density.
+* supply, enable and the macro's bias
 Vdd    vdd    0      {vdd}
 Ven    en     0      pwl(0 0 5n 0 5.15n {vdd})
-Ibias  vdd    nbias  pwl(0 0 5n 0 5.15n 320u)
-XMbias nbias  nbias  0      0    sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xbias  vdd    0      en     nbias  bias
 
 * fine control at the centre, common mode at vdd-0.45 V
 Vcp    vcp_s  0      {vdd-0.45}
@@ -23,8 +21,8 @@ Vc0    coarse0 0     {(coarse-2*floor(coarse/2))*vdd}
 Xvco   vdd 0 nbias en vc_p vc_n coarse1 coarse0 out_p out_n vco_core
 
 * next stages: two detector halves, the lock latch and the output buffer
-Vref_p ref_p  0      {vdd-0.3}
-Vref_n ref_n  0      {vdd-0.6}
+Vref_p ref_p  0      {vdd-vdd/6}
+Vref_n ref_n  0      {vdd-vdd/3}
 Xhalf1 vdd 0 nbias ref_p ref_n out_p out_n pd_x pd_y pd_half
 Xhalf2 vdd 0 nbias out_p out_n ref_p ref_n pd_x pd_y pd_half
 Rpdx   vdd    pd_x   38k
@@ -39,6 +37,7 @@ Cwn    out_n  0      5f
 .save v(out_p) v(out_n)
 .option klu
 .tran 5p 45n 0 5p
+* The periods are taken from 30 ns, after the bias and the ring have settled.
 
 .control
 run

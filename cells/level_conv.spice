@@ -45,21 +45,21 @@ CwCFb    f_bad     vss 3f  ; wire estimate
 * ------------------------------------------------------------------------------
 * Hold-off
 * ------------------------------------------------------------------------------
-* A bad sample empties the capacitor at once, and a copy of the bias
-* current refills it, so the hold-off scales as C / I and tracks the
-* constant-gm reference.
-XMh1     charge    nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 10 uA
-XMh2     charge    charge    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; wide, so XMh1 keeps 0.3 V at ss_cold
-XMh3     hold      charge    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 10 uA refill
-XCh      hold      vss       sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  ; 150 fF, 14.5 ns to 0.9 V
+* A bad sample empties the capacitor at once and a poly resistor from vdd
+* refills it. The output inverter is skewed to trip near vdd less a PMOS
+* threshold, which falls earlier on the RC curve at the slow corner and later
+* at the fast one, so it offsets the corner spread of R times C.
+XMh1     refill    en_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; off in power-down, so XRh draws nothing
+XRh      refill    hold      vss  sky130_fd_pr__res_high_po w=0.35 l=72   ; 75 kohm, 15 to 17 ns with 150 fF
+XCh      hold      vss       sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  ; 150 fF
 XMh4     hold      q_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; empties 150 fF in 0.3 ns
 XMh5     hold      f_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches h4
 XMh6     hold      en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds it empty in power-down
 Cwh      hold      vss       3f  ; wire estimate
 
 * Output
-XMo1     hold_b    hold      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  ; long, limits crowbar current on the ramp
-XMo2     hold_b    hold      vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58  ; trips near 0.8 V
+XMo1     hold_b    hold      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; strong, holds hold_b high until near vdd-|Vtp|
+XMo2     hold_b    hold      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, a few uA of crowbar on the ramp
 XMo3     lock_mid  hold_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; NOR with en
 XMo4     lock_ind  en_b      lock_mid  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; series with o3
 XMo5     lock_ind  hold_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; NOR pull-down
