@@ -6,7 +6,7 @@ Fatrill bias cell start-up, current and loop gain bench
 * ------------------------------------------------------------------------------
 * Load on nbias
 * ------------------------------------------------------------------------------
-* Every nbias gate in cells/*.spice adds to about 720 um of width at l=1, the
+* The nbias gates in cells/*.spice add to about 720 um2 at l=1, with the
 * shaper and the output buffer counted twice. The load's drain sits at vss,
 * which gives the full oxide capacitance and so the lowest nbias pole.
 .subckt nbias_load nbias vss
@@ -135,6 +135,8 @@ echo "off_na = $&offna"
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
+* The loop gain is taken at this point, so it must match the settled
+* transient's nbias within 10 mV.
 op
 let nbiasv = v(nbias)
 let swing = (v(vrun) - v(xrun.rep))*10/12
