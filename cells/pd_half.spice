@@ -37,11 +37,11 @@ XRdn  top  diff_n  vss  sky130_fd_pr__res_high_po w=1 l=14.2   $ 5 kohm, 0.2 V s
 * ------------------------------------------------------------------------------
 * The common source follows the highest of the four nodes, so the tail goes
 * to x when the difference is the larger and to y when the sum is.
-XMo1  y    sum_p   s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, 0.2 V margin
-XMo2  y    sum_n   s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, 0.2 V margin
-XMo3  x    diff_p  s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, 0.2 V margin
-XMo4  x    diff_n  s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, 0.2 V margin
-XMto  s_o  nbias   vss  vss  sky130_fd_pr__nfet_01v8 w=0.88 l=1   ad=0.26 as=0.26 pd=2.34  ps=2.34   $ 9.5 uA switched, 0.4 V/rad
+XMo1  y    sum_p   s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5  ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, long to stay far above R1
+XMo2  y    sum_n   s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5  ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, long to stay far above R1
+XMo3  x    diff_p  s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5  ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, long to stay far above R1
+XMo4  x    diff_n  s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5  ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, long to stay far above R1
+XMto  s_o  nbias   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=1   ad=0.44 as=0.44 pd=3.58  ps=3.58   $ 15 uA switched, 30 mV into R2
 
 * ------------------------------------------------------------------------------
 * Wire estimates

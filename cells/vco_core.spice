@@ -7,18 +7,20 @@
 * Fine control
 * ------------------------------------------------------------------------------
 * The control pair is degenerated so that +/-0.5 V steers its current almost
-* linearly. Its branch currents set the fast and slow tail gates of every stage.
-XMca   ctl_a    vc_p     ctl_sa  vss  sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low Vgs for vc down to vdd-0.7 V
-XMcb   ctl_b    vc_n     ctl_sb  vss  sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low Vgs for vc down to vdd-0.7 V
-XRdeg  ctl_sa   ctl_sb   vss     sky130_fd_pr__res_high_po w=0.35 l=41.3  $ 42k, near linear over +/-0.5 V
-XMta   ctl_sa   nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
-XMtb   ctl_sb   nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
-XMpa   ctl_a    ctl_a    vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  ad=6.96 as=6.96 pd=48.58 ps=48.58  $ wide for low Vsg, l=0.3 to copy well
-XMpb   ctl_b    ctl_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  ad=6.96 as=6.96 pd=48.58 ps=48.58  $ wide for low Vsg, l=0.3 to copy well
-XMpf   g_fast   ctl_a    vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 1:1 copy
-XMps   g_slow   ctl_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 1:1 copy
-XMdf   g_fast   g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 uA at centre, short for a fast mirror
-XMds   g_slow   g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 uA at centre, short for a fast mirror
+* linearly. Its branch currents set the fast and slow tail gates of every
+* stage. Every gate on this path is small and carries 40 uA, because its
+* poles sit inside the loop.
+XMca   ctl_a    vc_p     ctl_sa  vss  sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low Vgs, saturated at ss_cold
+XMcb   ctl_b    vc_n     ctl_sb  vss  sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low Vgs, saturated at ss_cold
+XRdeg  ctl_sa   ctl_sb   vss     sky130_fd_pr__res_high_po w=0.35 l=20.6  $ 21k, near linear over +/-0.5 V
+XMta   ctl_sa   nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA
+XMtb   ctl_sb   nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA
+XMpa   ctl_a    ctl_a    vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.2  ad=3.48 as=3.48 pd=24.58 ps=24.58  $ small gate for a fast mirror
+XMpb   ctl_b    ctl_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.2  ad=3.48 as=3.48 pd=24.58 ps=24.58  $ small gate for a fast mirror
+XMpf   g_fast   ctl_a    vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.2  ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 1:1 copy
+XMps   g_slow   ctl_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.2  ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 1:1 copy
+XMdf   g_fast   g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=1.2   l=0.3  ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 40 uA at centre
+XMds   g_slow   g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=1.2   l=0.3  ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 40 uA at centre
 
 * ------------------------------------------------------------------------------
 * Coarse code
@@ -42,8 +44,8 @@ XMd3d  sel3     coarse0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=
 * sense is held high while off and falls once nbias carries current, so the
 * kick lands on ring1_p when the tails are up, however late nbias settles.
 XMkr   sense    en       vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ held high while off
-XMkp   sense    vss      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up
-XMks   sense    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 uA beats the pull-up
+XMkp   sense    vss      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, under a fifth of XMks at ss_cold
+XMks   sense    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA beats the pull-up
 XMkn   kick     sense    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic
 XMkq   kick     sense    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ logic
 
@@ -58,8 +60,8 @@ XM1b   ring1_n  ring3_n  src1    vss  sky130_fd_pr__nfet_01v8 w=15    l=0.15 ad=
 XM1c   ring1_n  ring1_p  cc1     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ latch, slows the stage
 XM1d   ring1_p  ring1_n  cc1     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ latch, slows the stage
 XM1t   src1     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=15    l=1    ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA fixed, keeps the latch from winning
-XM1f   src1     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=3.75  l=0.5  ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 75 uA at centre
-XM1s   cc1      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=3.75  l=0.5  ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 75 uA at centre
+XM1f   src1     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
+XM1s   cc1      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
 XC1p   ring1_p  vss      sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62  $ sets code 1 at 1.2 GHz
 XC1p1  ring1_p  bot1p1   sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ code 0, ss to ff spread
 XS1p1  bot1p1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
@@ -90,8 +92,8 @@ XM2b   ring2_n  ring1_n  src2    vss  sky130_fd_pr__nfet_01v8 w=15    l=0.15 ad=
 XM2c   ring2_n  ring2_p  cc2     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ latch, slows the stage
 XM2d   ring2_p  ring2_n  cc2     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ latch, slows the stage
 XM2t   src2     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=15    l=1    ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA fixed, keeps the latch from winning
-XM2f   src2     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=3.75  l=0.5  ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 75 uA at centre
-XM2s   cc2      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=3.75  l=0.5  ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 75 uA at centre
+XM2f   src2     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
+XM2s   cc2      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
 XC2p   ring2_p  vss      sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62  $ sets code 1 at 1.2 GHz
 XC2p1  ring2_p  bot2p1   sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ code 0, ss to ff spread
 XS2p1  bot2p1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
@@ -122,8 +124,8 @@ XM3b   ring3_n  ring2_n  src3    vss  sky130_fd_pr__nfet_01v8 w=15    l=0.15 ad=
 XM3c   ring3_n  ring3_p  cc3     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ latch, slows the stage
 XM3d   ring3_p  ring3_n  cc3     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ latch, slows the stage
 XM3t   src3     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=15    l=1    ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA fixed, keeps the latch from winning
-XM3f   src3     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=3.75  l=0.5  ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 75 uA at centre
-XM3s   cc3      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=3.75  l=0.5  ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 75 uA at centre
+XM3f   src3     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
+XM3s   cc3      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
 XC3p   ring3_p  vss      sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62  $ sets code 1 at 1.2 GHz
 XC3p1  ring3_p  bot3p1   sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ code 0, ss to ff spread
 XS3p1  bot3p1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
@@ -200,4 +202,28 @@ Cwx    sum_x    vss      5f  $ wire estimate
 Cwy    sum_y    vss      5f  $ wire estimate
 Cwop   out_p    vss      5f  $ wire estimate
 Cwon   out_n    vss      5f  $ wire estimate
+
+* ------------------------------------------------------------------------------
+* Control and code wiring
+* ------------------------------------------------------------------------------
+* Floorplan sketch: the three stages sit in a row at a 50 um pitch (each ring
+* node's MIM segments side by side), with the control pair, its mirrors, the
+* decode and the kick at the input end. g_fast, g_slow and the selects run the
+* whole 180 um row, the control pair's nodes stay within 20 um and the
+* common-gate gate lines run 20 um to the output end. Metal 1 and 2 with vias
+* are taken at 0.1 fF/um.
+Cwgf   g_fast   vss      18f  $ wire estimate
+Cwgs   g_slow   vss      18f  $ wire estimate
+Cwca   ctl_a    vss      2f   $ wire estimate
+Cwcb   ctl_b    vss      2f   $ wire estimate
+Cwsa   ctl_sa   vss      1.5f $ wire estimate
+Cwsb   ctl_sb   vss      1.5f $ wire estimate
+Cwvp   vc_p     vss      2f   $ wire estimate
+Cwvn   vc_n     vss      2f   $ wire estimate
+Cwcx   cg_x     vss      2f   $ wire estimate
+Cwcy   cg_y     vss      2f   $ wire estimate
+Cws1   sel1     vss      18f  $ wire estimate
+Cws2   sel2     vss      18f  $ wire estimate
+Cws3   sel3     vss      18f  $ wire estimate
+Cwk    kick     vss      2f   $ wire estimate
 .ends vco_core

@@ -15,21 +15,32 @@ Xhalf2 vdd vss nbias vco_p vco_n ref_p ref_n pd_n pd_p pd_half
 * ------------------------------------------------------------------------------
 * Lead-lag filter
 * ------------------------------------------------------------------------------
-XR1p  vdd   pd_p   vss  sky130_fd_pr__res_high_po w=1 l=116.1  $ 38 kohm
-XR1n  vdd   pd_n   vss  sky130_fd_pr__res_high_po w=1 l=116.1  $ 38 kohm
-XR2p  pd_p  zero_p vss  sky130_fd_pr__res_high_po w=1 l=3.7   $ 1.58 kohm, R2/(R1+R2) 1/25
-XR2n  pd_n  zero_n vss  sky130_fd_pr__res_high_po w=1 l=3.7   $ 1.58 kohm, R2/(R1+R2) 1/25
+XR1p  vdd    pd_p   vss  sky130_fd_pr__res_high_po w=1 l=229.7  $ 75 kohm, sets the DC gain
+XR1n  vdd    pd_n   vss  sky130_fd_pr__res_high_po w=1 l=229.7  $ 75 kohm, sets the DC gain
+XR2p  pd_p   zero_p vss  sky130_fd_pr__res_high_po w=1 l=3.45   $ 1.5 kohm, sets the crossover
+XR2n  pd_n   zero_n vss  sky130_fd_pr__res_high_po w=1 l=3.45   $ 1.5 kohm, sets the crossover
 
-* C1 is two 5 pF units in antiparallel, so each side carries one bottom plate.
-XC1a  zero_p zero_n  sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, zero near 5 MHz
-XC1b  zero_n zero_p  sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, zero near 5 MHz
+* C1 is two 3.3 pF units in antiparallel, so each side carries one bottom plate.
+XC1a  zero_p zero_n  sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6  $ 3.3 pF, zero near 8 MHz
+XC1b  zero_n zero_p  sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6  $ 3.3 pF, zero near 8 MHz
 
 * ------------------------------------------------------------------------------
-* Ripple capacitor
+* Mean-current sources
 * ------------------------------------------------------------------------------
-XCra  pd_p  pd_n  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5   $ 25 fF, pole near 1 GHz
-XCrb  pd_n  pd_p  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5   $ 25 fF, pole near 1 GHz
+* Each source carries 10.3 of the 15 uA that a filter node takes at quadrature,
+* so R1 drops 0.35 V. Its gate rises to vdd with nbias, so the filter rests
+* at vdd while powered down.
+XMfr  fgate  nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=1.03 l=1 ad=0.3 as=0.3 pd=2.64 ps=2.64  $ 10.3 uA reference
+XMfd  fgate  fgate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long, output resistance far above R1
+XMfp  pd_p   fgate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10.3 uA, saturated with 0.35 V across
+XMfn  pd_n   fgate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10.3 uA, saturated with 0.35 V across
 
-Cwp   pd_p  vss  5f   $ wire estimate
-Cwn   pd_n  vss  5f   $ wire estimate
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+Cwp   pd_p   vss  5f   $ wire estimate
+Cwn   pd_n   vss  5f   $ wire estimate
+Cwz   zero_p vss  3f   $ wire estimate
+Cwy   zero_n vss  3f   $ wire estimate
+Cwf   fgate  vss  3f   $ wire estimate
 .ends xor_pd

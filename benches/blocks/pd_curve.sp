@@ -1,136 +1,162 @@
-* pd_curve: detector curve of xor_pd through its lead-lag filter
+pd_curve: detector curve, gain and filter of xor_pd
 * ==============================================================================
-* pd_curve.sp   Detector curve against vco delay
+* pd_curve.sp   Detector curve, detector gain and filter zero
 * ==============================================================================
 .include cells/xor_pd.spice
 
 .param per   = 833.333p
+.param nbeat = 72
 .param edge  = 150p
-.param delay = 0
-.param guess = 0
 .param high  = {vdd-0.3}
 .param low   = {vdd-0.6}
+.param vmid  = {vdd-0.45}
+.param hold  = {vdd-0.35}
+.csparam tper  = {per}
+.csparam nbeat = {nbeat}
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supply, enable and bias
 * ------------------------------------------------------------------------------
-* The detector has its own supply source, so the bias diode's current is not
-* counted in its draw.
-Vdd   vdd    0      {vdd}
-Ibias vdd    nbias  10u
-XMb   nbias  nbias  0  0  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* op takes the dc value of Ven, the transient the enable edge.
+Vdd    vdd    0  {vdd}
+Ven    en     0  dc {vdd} pwl(0 0 2n 0 2.1n {vdd})
+Xbias  vdd 0 en nbias bias
 
 * ------------------------------------------------------------------------------
-* Clock sources
+* Filter with the amplifier behind it
 * ------------------------------------------------------------------------------
-* Both clocks are CML levels behind 300 ohm, about the VCO output impedance.
-Vrp   src_rp 0  PULSE({low}  {high} 0       {edge} {edge} {per/2-edge} {per})
-Vrn   src_rn 0  PULSE({high} {low}  0       {edge} {edge} {per/2-edge} {per})
-Vvp   src_vp 0  PULSE({low}  {high} {delay} {edge} {edge} {per/2-edge} {per})
-Vvn   src_vn 0  PULSE({high} {low}  {delay} {edge} {edge} {per/2-edge} {per})
-Rrp   src_rp ref_p  300
-Rrn   src_rn ref_n  300
-Rvp   src_vp vco_p  300
-Rvn   src_vn vco_n  300
+* Every detector input sits at the middle of the swing, which gives each
+* filter node the mean current of quadrature. The test current goes across
+* the filter.
+Vmid   mid    0  {vmid}
+Xpd    vdd 0 nbias mid mid mid mid pd_p pd_n xor_pd
+Iinj   pd_p   pd_n  dc 0 ac 1u
+Xamp   vdd 0 nbias pd_p pd_n vc_p vc_n error_amp
+Cvp    vc_p   0  30f   $ VCO control pair and wire
+Cvn    vc_n   0  30f   $ VCO control pair and wire
 
 * ------------------------------------------------------------------------------
-* Detector loaded by the amplifier
+* Detector curve
 * ------------------------------------------------------------------------------
-Vpd   vdd_pd 0      {vdd}
-Xpd   vdd_pd 0 nbias ref_p ref_n vco_p vco_n pd_p pd_n xor_pd
-Xamp  vdd    0 nbias pd_p pd_n vc_p vc_n error_amp
-Cvco_p vc_p 0 20f   $ VCO fine-control input estimate
-Cvco_n vc_n 0 20f   $ VCO fine-control input estimate
-
-* The filter starts near its final value and the rest of the 200 ns settling
-* is extrapolated from three windowed means, because a plain run would need
-* several microseconds per point.
-.ic v(pd_p)={high+guess/2} v(pd_n)={high-guess/2}
-
-.csparam tper=per
-.option noinit
+* A copy of the two halves works into sources held at the filter's level, and
+* the VCO clock runs slow by one period in nbeat, so its phase sweeps a whole
+* turn in nbeat periods. Both clocks come from 1.2 kohm, the output resistor
+* of the VCO and of the shaper's replica, and carry their other loads.
+Vrp    src_rp 0  pulse({low}  {high} 1n {edge} {edge} {per/2-edge} {per})
+Vrn    src_rn 0  pulse({high} {low}  1n {edge} {edge} {per/2-edge} {per})
+Vvp    src_vp 0  pulse({low}  {high} 1n {edge} {edge} {per*(1+1/nbeat)/2-edge} {per*(1+1/nbeat)})
+Vvn    src_vn 0  pulse({high} {low}  1n {edge} {edge} {per*(1+1/nbeat)/2-edge} {per*(1+1/nbeat)})
+Rrp    src_rp ref_p  1.2k
+Rrn    src_rn ref_n  1.2k
+Rvp    src_vp vco_p  1.2k
+Rvn    src_vn vco_n  1.2k
+Xhalf1 vdd 0 nbias ref_p ref_n vco_p vco_n hold_n hold_p pd_half
+Xhalf2 vdd 0 nbias vco_p vco_n ref_p ref_n hold_n hold_p pd_half
+Vhp    hold_p 0  {hold}
+Vhn    hold_n 0  {hold}
+Xlatch vdd 0 nbias en ref_p ref_n vco_p vco_n q_p q_n f_p f_n lock_latch
+Xbufv  vdd 0 nbias vco_p vco_n bv_p bv_n out_buffer
+Xbufr  vdd 0 nbias ref_p ref_n br_p br_n out_buffer
+Cbvp   bv_p   0  100f
+Cbvn   bv_n   0  100f
+Cbrp   br_p   0  100f
+Cbrn   br_n   0  100f
+Cwrp   ref_p  0  5f   $ wire estimate
+Cwrn   ref_n  0  5f   $ wire estimate
+Cwvp   vco_p  0  5f   $ wire estimate
+Cwvn   vco_n  0  5f   $ wire estimate
 
 .control
 set num_threads=1
-save pd_p pd_n i(Vpd)
-let npts   = 36
-let phase  = vector(npts)*360/npts
-let mean   = vector(npts)*0
-let common = vector(npts)*0
-let supply = vector(npts)*0
+
+* Results live in the constant plot, because every analysis makes a new plot.
+let npts  = nbeat
+let keep  = vector(2)
+let curve = vector(npts)
+let phase = vector(npts)
+let tstop = 40n + (nbeat + 2)*tper
+
+* filter resistance and zero, with the level of quadrature
+op
+let cm = (v(pd_p) + v(pd_n))/2
+let across = vdd - cm
+echo "cm_v = $&cm"
+echo "r1_drop_v = $&across"
+let keep[0] = cm
+ac dec 50 1e3 1e9
+let z = mag(v(pd_p) - v(pd_n))/2e-6
+meas ac r0 find z at=1e3 > /dev/null
+meas ac rinf find z at=100e6 > /dev/null
+let zz = rinf*sqrt(2)
+meas ac fz when z=zz fall=last > /dev/null
+let fz_mhz = fz/1e6
+let keep[1] = r0
+let r0_kohm = r0/1e3
+echo "r0_kohm = $&r0_kohm"
+echo "fz_mhz = $&fz_mhz"
+
+* The bias is up by 30 ns; the windows are single reference periods from 40 ns.
+let hold_v = keep[0]
+alterparam hold = $&hold_v
+reset
+tran 5p $&tstop 0 10p
+let idiff = i(Vhp) - i(Vhn)
+let r0 = keep[1]
 let k = 0
-while k < npts
-  let ph = phase[k]
-  let dl = ph/360*tper
-  if ph <= 180
-    let gs = 0.5*(ph/90 - 1)
-  else
-    let gs = 0.5*(3 - ph/90)
-  end
-  alterparam delay = $&dl
-  alterparam guess = $&gs
-  reset
-  tran 1p 200n 0 10p
-  let diff = v(pd_p) - v(pd_n)
-  let cm   = (v(pd_p) + v(pd_n))/2
-  meas tran w1 avg diff from=60n  to=80n > /dev/null
-  meas tran w2 avg diff from=120n to=140n > /dev/null
-  meas tran w3 avg diff from=180n to=200n > /dev/null
-  meas tran c3 avg cm   from=180n to=200n > /dev/null
-  meas tran i3 avg i(Vpd) from=180n to=200n > /dev/null
-  let d1 = w2 - w1
-  let d2 = w3 - w2
-  if abs(d2 - d1) > 1e-6
-    let mean[k] = w3 - d2*d2/(d2 - d1)
-  else
-    let mean[k] = w3
-  end
-  let common[k] = c3
-  let supply[k] = -i3*1e6
-  let mk = mean[k]
-  echo "point $&ph deg: $&mk V (cm $&c3)"
+while k lt npts
+  let t1 = 1n + (floor(39n/tper) + k)*tper
+  let t2 = t1 + tper
+  meas tran ik avg idiff from=$&t1 to=$&t2 > /dev/null
+  let m = floor(39n/tper) + k + 0.25
+  let ph = 360*m/nbeat
+  let phase[k] = ph - 360*floor(ph/360)
+  let curve[k] = ik*r0
   let k = k + 1
 end
 
-* zero crossing nearest quadrature
-let spacing = 360/npts
+* slope through quadrature from the points within 20 degrees
 let best = 0
 let dist = 1000
+let zero = 0
 let k = 0
-while k < npts - 1
-  if mean[k]*mean[k+1] le 0
-    let zk = phase[k] + spacing*mean[k]/(mean[k] - mean[k+1])
-    if abs(zk - 90) < dist
+while k lt npts
+  let kn = k + 1 - npts*floor((k + 1)/npts)
+  let pa = phase[k]
+  let pb = phase[kn]
+  if (pb gt pa) and (curve[k]*curve[kn] le 0)
+    let zk = pa + (pb - pa)*curve[k]/(curve[k] - curve[kn])
+    if abs(zk - 90) lt dist
       let dist = abs(zk - 90)
-      let best = k
       let zero = zk
     end
   end
   let k = k + 1
 end
-let slope = (mean[best+1] - mean[best])/(spacing*pi/180)
-let kq = npts/4
-let peak = vecmax(abs(mean))
-let cmq = common[kq]
-let idd = supply[kq]
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let n = 0
+let k = 0
+while k lt npts
+  let dx = (phase[k] - zero)*pi/180
+  if abs(dx) lt 20*pi/180
+    let sx = sx + dx
+    let sy = sy + curve[k]
+    let sxx = sxx + dx*dx
+    let sxy = sxy + dx*curve[k]
+    let n = n + 1
+  end
+  let k = k + 1
+end
+let slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
 let kpd = abs(slope)
-echo "kpd_v_rad = $&kpd"
-echo "slope_v_rad = $&slope"
+let peak = vecmax(abs(curve))
+let shape = peak/(kpd*pi/2)
+echo "kpd_v_per_rad = $&kpd"
+echo "slope_v_per_rad = $&slope"
 echo "zero_deg = $&zero"
 echo "peak_v = $&peak"
-echo "cm_v = $&cmq"
-echo "supply_ua = $&idd"
-
-* powered down
-* The filter takes about a microsecond to lose the charge of the last point, so
-* its rest level comes from the operating point and the draw from a transient.
-alter Ibias dc = 0
-tran 1p 20n 0 10p
-meas tran off_i avg i(Vpd) from=10n to=20n > /dev/null
-let off_ua = -off_i*1e6
-echo "off_supply_ua = $&off_ua"
-op
-let off_pd = min(v(pd_p), v(pd_n))
-echo "off_pd_v = $&off_pd"
+echo "peak_ratio = $&shape"
 .endc
 .end
