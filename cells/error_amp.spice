@@ -14,11 +14,12 @@ XMt   tail  nbias vss   vss  sky130_fd_pr__nfet_01v8 w=27   l=1    ad=7.83 as=7.
 * Loads
 * ------------------------------------------------------------------------------
 * The PMOS sources carry part of the pair current, so the resistors can be
-* sized for the gain alone and still hold the outputs at vdd-0.55 V.
+* sized for the gain alone and still hold the outputs at vdd-0.5 V, where
+* the VCO's control pair and its tails stay saturated at ss_cold.
 XRp   vdd   out_p vss   sky130_fd_pr__res_high_po w=1 l=17.92  $ 6.2 kohm, gain 10
 XRn   vdd   out_n vss   sky130_fd_pr__res_high_po w=1 l=17.92  $ 6.2 kohm, gain 10
-XMb1  out_p pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=13.3 l=0.25 ad=3.86 as=3.86 pd=27.2 ps=27.2  $ 48 uA, 2.4 x reference
-XMb2  out_n pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=13.3 l=0.25 ad=3.86 as=3.86 pd=27.2 ps=27.2  $ 48 uA, 2.4 x reference
+XMb1  out_p pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=17.7 l=0.25 ad=5.13 as=5.13 pd=36.0 ps=36.0  $ 64 uA, 3.2 x reference
+XMb2  out_n pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=17.7 l=0.25 ad=5.13 as=5.13 pd=36.0 ps=36.0  $ 64 uA, 3.2 x reference
 
 * ------------------------------------------------------------------------------
 * PMOS reference

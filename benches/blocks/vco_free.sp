@@ -45,7 +45,7 @@ Cbufn  buf_n  0      100f
 Cwp    out_p  0      5f   $ wire estimate
 Cwn    out_n  0      5f   $ wire estimate
 
-.save v(out_p) v(out_n) v(vc_p) v(vc_n) i(Vdd)
+.save v(out_p) v(out_n) v(vc_p) v(vc_n) v(xvco.sense)
 .option klu
 .tran 10p 57n 0 10p
 
@@ -80,7 +80,9 @@ while k lt 4
     let v90 = 0.9*vmax
     meas tran tstart when vd=v90 rise=1 td=5n > /dev/null
     let start_ns = tstart*1e9-5
+    meas tran vsense find v(xvco.sense) at=44n > /dev/null
     echo "swing_mv = $&swing_mv"
+    echo "kick_sense_v = $&vsense"
     echo "start_ns = $&start_ns"
   end
   let k = k + 1
