@@ -81,7 +81,11 @@ op
 let cm = (v(pd_p) + v(pd_n))/2
 let across = vdd - cm
 echo "cm_v = $&cm"
+let src_vsd = vdd - cm
+let src_vdsat = abs(@m.xpd.xmfp.msky130_fd_pr__pfet_01v8[vdsat])
+let src_margin = src_vsd - src_vdsat
 echo "r1_drop_v = $&across"
+echo "source_margin_v = $&src_margin"
 let keep[0] = cm
 ac dec 50 1e3 1e9
 let z = mag(v(pd_p) - v(pd_n))/2e-6
