@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl unit signoff test wake sim pending clean
+.PHONY: all rtl unit signoff test wake sim crossings pending clean
 
 all: rtl
 
@@ -46,6 +46,15 @@ wake: rtl
 
 sim: rtl
 	$(SIGNOFF) sim signoff/fatrill.toml $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench and the wake bench at the crossings, outside
+# sign-off. The table lands in build/crossings/spec/table.md.
+CROSSINGS       := slow_hot,fast_cold,fast_hot_low,passives_high,passives_low,typical_cold,typical_hot
+CROSSING_BENCHES := wake bias shaper_duty amp_ac vco_free holdoff no_input
+
+crossings: rtl
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--samples 0 --out build/crossings
 
 pending:
 	@cat signoff/pending
