@@ -1,74 +1,104 @@
 * ==============================================================================
-* shaper.spice   Input clock shaper with VCO output replica
+* shaper.spice   Input clock shaper with duty loop and VCO slice
 * ==============================================================================
 .subckt shaper vdd vss nbias en clk_in coarse1 coarse0 ref_p ref_n
 
 * ------------------------------------------------------------------------------
+* Input bias
+* ------------------------------------------------------------------------------
+* The divider stays on while en is low, so that a running clock cannot pump
+* the coupled gate outside the rails.
+XRdt   vdd      vbi      vss     sky130_fd_pr__res_high_po w=0.35 l=1704.3  $ 1.70M, divider top
+XRdb   vbi      vss      vss     sky130_fd_pr__res_high_po w=0.35 l=2727.3  $ 2.72M, vbi = 0.615 vdd, 0.4 uA
+XCvb   vbi      vss      sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, holds vbi against the coupled ripple
+Cwvb   vbi      vss      5f  $ wire estimate
+
+* ------------------------------------------------------------------------------
 * Input coupling
 * ------------------------------------------------------------------------------
-* in_b carries the same resistor and capacitor as in_a, so the first pair
-* switches at the input's own mean whatever its level.
-XRv    vdd      in_bias  vss     sky130_fd_pr__res_high_po w=0.35 l=34.2  $ 35k, bias near vdd-0.7 V
-XMv    in_bias  nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
-XCv    in_bias  vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ quiet bias
-XCia   in_a     clk_in   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 206 fF, 4 ns with 20k
-XCib   in_b     vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ matches in_a
-XRia   in_bias  in_a     vss     sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20k
-XRib   in_bias  in_b     vss     sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20k, matched
+XCc    clk_in   in_a     sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF coupling
+XCa    in_a     vss      sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF, attenuation near 0.45 with the gate
+XRia   vbi      in_a     vss     sky130_fd_pr__res_high_po w=0.35 l=13.08  $ 14k, 4.7 ns coupling
+XRib   trim     in_b     vss     sky130_fd_pr__res_high_po w=0.35 l=13.08  $ 14k, matches XRia
+XCib   in_b     vss      sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 20 fF, pole well above the loop
 Cwa    in_a     vss      5f  $ wire estimate
 Cwb    in_b     vss      5f  $ wire estimate
+Cwci   clk_in   vss      10f  $ wire estimate
 
 * ------------------------------------------------------------------------------
-* Limiter
+* Limiting stage 1
 * ------------------------------------------------------------------------------
-XR1c   vdd      top1     vss     sky130_fd_pr__res_high_po w=0.69 l=2.07  $ ring stage levels
-XR1p   top1     lim_p    vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.6 V swing
-XR1n   top1     lim_n    vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.6 V swing
-XM1a   lim_n    in_a     src1    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ small, keeps the source node light
-XM1b   lim_p    in_b     src1    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ small, keeps the source node light
-XM1t   src1     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=30 l=1    ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 300 uA like a ring stage
-XC1p   lim_p    vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ driver sees the ring edge rate
-XC1n   lim_n    vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ driver sees the ring edge rate
-Cw1p   lim_p    vss      5f  $ wire estimate
-Cw1n   lim_n    vss      5f  $ wire estimate
+* The running clock kicks the outputs about 70 mV through the pair's
+* gate-drain capacitance. The header cuts the load from vdd while en is low,
+* and the bleeds hold the outputs 0.18 V below vdd while the tails are still
+* off at wake, so that no terminal passes vdd.
+XMei   en_b     en       vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic
+XMej   en_b     en       vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ logic
+XMh1   toph     en_b     vdd     vdd  sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.1 kohm, 20 mV at 200 uA
+XR1c   toph     top1     vss     sky130_fd_pr__res_high_po w=0.69 l=1.0  $ 1k, 0.2 V drop like a ring stage
+XR1p   top1     lim1_p   vss     sky130_fd_pr__res_high_po w=0.69 l=5.24  $ 3k, 0.6 V swing
+XR1n   top1     lim1_n   vss     sky130_fd_pr__res_high_po w=0.69 l=5.24  $ 3k, 0.6 V swing
+XRb1p  lim1_p   vss      vss     sky130_fd_pr__res_high_po w=0.35 l=39.15  $ 40k bleed
+XRb1n  lim1_n   vss      vss     sky130_fd_pr__res_high_po w=0.35 l=39.15  $ 40k bleed
+XM1a   lim1_n   in_a     src1    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ low overdrive, tail keeps headroom at 1.0 V
+XM1b   lim1_p   in_b     src1    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ matches XM1a
+XM1t   src1     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 200 uA
+Cw1p   lim1_p   vss      5f  $ wire estimate
+Cw1n   lim1_n   vss      5f  $ wire estimate
 
 * ------------------------------------------------------------------------------
-* Driver replica
+* Limiting stage 2
 * ------------------------------------------------------------------------------
-XR2d   vdd      dtop     vss     sky130_fd_pr__res_high_po w=0.69 l=4.19  $ as in vco_core
-XR2q   dtop     drv_p    vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ as in vco_core
-XR2r   dtop     drv_n    vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ as in vco_core
-XM2e   drv_n    lim_p    dsrc    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as in vco_core
-XM2g   drv_p    lim_n    dsrc    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as in vco_core
-XM2v   dsrc     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
-Cd2p   drv_p    vss      3f  $ wire estimate
-Cd2n   drv_n    vss      3f  $ wire estimate
-
-* held driver, gives the static high and low levels
-XR3d   vdd      htop     vss     sky130_fd_pr__res_high_po w=0.69 l=4.19  $ as in vco_core
-XR3q   htop     hold_p   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ as in vco_core
-XR3r   htop     hold_n   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ as in vco_core
-XM3e   hold_n   vdd      hsrc    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as in vco_core
-XM3g   hold_p   vss      hsrc    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as in vco_core
-XM3v   hsrc     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
+XR2c   vdd      top2     vss     sky130_fd_pr__res_high_po w=0.69 l=2.07  $ ring stage levels
+XR2p   top2     lim2_p   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.6 V swing
+XR2n   top2     lim2_n   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.6 V swing
+XM2a   lim2_n   lim1_p   src2    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ ring input pair
+XM2b   lim2_p   lim1_n   src2    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ ring input pair
+XM2t   src2     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=30 l=1    ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 300 uA like a ring stage
+XC2p   lim2_p   vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ slows the driver's input towards the ring's
+XC2n   lim2_n   vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ slows the driver's input towards the ring's
+Cw2p   lim2_p   vss      5f  $ wire estimate
+Cw2n   lim2_n   vss      5f  $ wire estimate
 
 * ------------------------------------------------------------------------------
-* Output replica
+* Drivers
+* ------------------------------------------------------------------------------
+XR3d   vdd      dtop     vss     sky130_fd_pr__res_high_po w=0.69 l=4.19  $ as in vco_core
+XR3q   dtop     drv_p    vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ as in vco_core
+XR3r   dtop     drv_n    vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ as in vco_core
+XM3e   drv_n    lim2_p   dsrc    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as in vco_core
+XM3g   drv_p    lim2_n   dsrc    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as in vco_core
+XM3v   dsrc     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
+Cd3p   drv_p    vss      3f  $ wire estimate
+Cd3n   drv_n    vss      3f  $ wire estimate
+
+* held driver for the static steering levels
+XR4d   vdd      htop     vss     sky130_fd_pr__res_high_po w=0.69 l=4.19  $ as in vco_core
+XR4q   htop     hold_p   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ as in vco_core
+XR4r   htop     hold_n   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ as in vco_core
+XM4e   hold_n   vdd      hsrc    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as in vco_core
+XM4g   hold_p   vss      hsrc    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as in vco_core
+XM4v   hsrc     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
+Cd4p   hold_p   vss      3f  $ wire estimate
+Cd4n   hold_n   vss      3f  $ wire estimate
+
+* ------------------------------------------------------------------------------
+* Edge combining
 * ------------------------------------------------------------------------------
 * One pair switches and two are held opposite, so each common-gate device
 * carries I to 2I as in the VCO.
-XM4x   sum_x    drv_p    st4     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
-XM4y   sum_y    drv_n    st4     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
-XM4u   st4      nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=25 l=1    ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 250 uA
-XM5x   sum_x    hold_p   st5     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to x
-XM5y   sum_y    hold_n   st5     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to x
+XM5x   sum_x    drv_p    st5     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
+XM5y   sum_y    drv_n    st5     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
 XM5u   st5      nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=25 l=1    ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 250 uA
-XM6x   sum_x    hold_n   st6     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to y
-XM6y   sum_y    hold_p   st6     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to y
+XM6x   sum_x    hold_p   st6     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to x
+XM6y   sum_y    hold_n   st6     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to x
 XM6u   st6      nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=25 l=1    ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 250 uA
+XM7x   sum_x    hold_n   st7     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to y
+XM7y   sum_y    hold_p   st7     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to y
+XM7u   st7      nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=25 l=1    ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 250 uA
 
-XRb    vdd      cg_bias  vss     sky130_fd_pr__res_high_po w=0.35 l=10.34  $ 11k, gate bias at vdd-0.45 V
-XMb    cg_bias  nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA
+XRb    vdd      cg_bias  vss     sky130_fd_pr__res_high_po w=0.35 l=10.34  $ as in vco_core
+XMb    cg_bias  nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as in vco_core
 XRgx   cg_bias  cg_x     vss     sky130_fd_pr__res_high_po w=0.35 l=4.06  $ as in vco_core
 XRgy   cg_bias  cg_y     vss     sky130_fd_pr__res_high_po w=0.35 l=4.06  $ as in vco_core
 XMgx   ref_n    cg_x     sum_x   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
@@ -79,4 +109,39 @@ Cwx    sum_x    vss      5f  $ wire estimate
 Cwy    sum_y    vss      5f  $ wire estimate
 Cwop   ref_p    vss      5f  $ wire estimate
 Cwon   ref_n    vss      5f  $ wire estimate
+
+* ------------------------------------------------------------------------------
+* Duty sense
+* ------------------------------------------------------------------------------
+* ref rises and falls with different shapes, so its mean is not its duty.
+* A small pair switches its whole tail on the crossings of ref, and its
+* loads average the steered current over 20 ns.
+XMsa   sns_n    ref_p    ssrc    vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small load on ref, steers fully within 0.1 V
+XMsb   sns_p    ref_n    ssrc    vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMsa
+XMst   ssrc     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
+XRsp   vdd      sns_p    vss     sky130_fd_pr__res_high_po w=0.35 l=61.22  $ 62k, 25 mV per 1 % of duty, level vdd-0.62 V
+XRsn   vdd      sns_n    vss     sky130_fd_pr__res_high_po w=0.35 l=61.22  $ matches XRsp
+XCsp   sns_p    vss      sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ 320 fF, 20 ns
+XCsn   sns_n    vss      sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ 320 fF, 20 ns
+Cwsp   sns_p    vss      3f  $ wire estimate
+Cwsn   sns_n    vss      3f  $ wire estimate
+
+* ------------------------------------------------------------------------------
+* Duty loop
+* ------------------------------------------------------------------------------
+* The amplifier integrates sns_p-sns_n onto trim, which sets the reference
+* gate in_b through XRib. While en is low, trim is held at vbi so that the
+* loop wakes with no trim. trim sits near vbi and dm about 0.4 V lower. XRls
+* lifts the mirror's input drain by most of that, and the sense above has a
+* large swing, so that what remains gives little duty error.
+XMda   dm       sns_p    dt      vss  sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for gain
+XMdb   trim     sns_n    dt      vss  sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMda
+XMdt   dt       nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
+XMdm   dmd      dm       vdd     vdd  sky130_fd_pr__pfet_01v8 w=32 l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58  $ wide for low Vsg at 1.62 V
+XRls   dmd      dm       vss     sky130_fd_pr__res_high_po w=0.35 l=29.1  $ 30k, lifts dmd 0.3 V towards trim
+XMdo   trim     dm       vdd     vdd  sky130_fd_pr__pfet_01v8 w=32 l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matches XMdm
+XRz    trim     zmid     vss     sky130_fd_pr__res_high_po w=0.35 l=9.06  $ 10k, zero on the 20 ns pole
+XCint  zmid     vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF, crossover near 40 MHz with a 0.6 V input
+XMps   trim     en       vbi     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ presets trim while en is low
+Cwtr   trim     vss      3f  $ wire estimate
 .ends shaper
