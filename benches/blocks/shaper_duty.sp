@@ -65,7 +65,7 @@ Cwrn   ref_n   0        5f
 * ------------------------------------------------------------------------------
 * Loop probe
 * ------------------------------------------------------------------------------
-* Ten tones of current go into the amplifier's output node trim once the
+* Twelve tones of current go into the amplifier's output node trim once the
 * loop has settled. The amplifier's output resistance is far above the
 * impedance of the network it drives, so the return current of its two
 * output devices against the total gives the loop gain (Middlebrook).
@@ -74,7 +74,8 @@ Binj   0 xshp.trim I = time < {tinj} ? 0 :
 + + sin(2*pi*3*{fbase}*time+2.83) + sin(2*pi*4*{fbase}*time+5.03)
 + + sin(2*pi*5*{fbase}*time+1.57) + sin(2*pi*6*{fbase}*time+4.71)
 + + sin(2*pi*8*{fbase}*time+0.94) + sin(2*pi*10*{fbase}*time+3.46)
-+ + sin(2*pi*12*{fbase}*time+2.20) + sin(2*pi*16*{fbase}*time+5.65) )
++ + sin(2*pi*12*{fbase}*time+2.20) + sin(2*pi*16*{fbase}*time+5.65)
++ + sin(2*pi*20*{fbase}*time+4.08) + sin(2*pi*24*{fbase}*time+0.63) )
 
 .save v(ref_p) v(ref_n) i(Vdds) v(clk_in) v(en) v(nbias) v(vdd)
 .save v(xshp.in_a) v(xshp.in_b) v(xshp.vbi) v(xshp.src1) v(xshp.trim)
@@ -191,7 +192,7 @@ let n0 = floor(twin/20p+0.5)
 let n1 = floor(tstop/20p+0.5)-1
 let tw = tt[n0,n1]
 let iw = iret[n0,n1]
-let harm = vector(10)
+let harm = vector(12)
 let harm[0] = 1
 let harm[1] = 2
 let harm[2] = 3
@@ -202,7 +203,9 @@ let harm[6] = 8
 let harm[7] = 10
 let harm[8] = 12
 let harm[9] = 16
-let phas = vector(10)
+let harm[10] = 20
+let harm[11] = 24
+let phas = vector(12)
 let phas[0] = 0.31
 let phas[1] = 1.26
 let phas[2] = 2.83
@@ -213,10 +216,12 @@ let phas[6] = 0.94
 let phas[7] = 3.46
 let phas[8] = 2.20
 let phas[9] = 5.65
-let tmag = vector(10)
-let tdeg = vector(10)
+let phas[10] = 4.08
+let phas[11] = 0.63
+let tmag = vector(12)
+let tdeg = vector(12)
 let k = 0
-while k < 10
+while k < 12
   let w = 2*pi*harm[k]*fbase
   let ar = 2*mean(iw*cos(w*tw))
   let ai = 2*mean(iw*sin(w*tw))
@@ -238,7 +243,7 @@ print tmag tdeg
 let loop_ugf_mhz = 0
 let loop_margin_deg = 0
 let k = 0
-while k < 9
+while k < 11
   if tmag[k] >= 1
     if tmag[k+1] < 1
       let x = ln(tmag[k])/(ln(tmag[k])-ln(tmag[k+1]))
