@@ -29,7 +29,11 @@ Xdut   vdd 0 clk_in en coarse1 coarse0 clk_bench out_p out_n ready fatrill
 Cloadp out_p   0  100f
 Cloadn out_n   0  100f
 
-.save i(Vdd)
+.save i(Vdd) v(en)
+* input path nodes for the stress figure
+.save v(clk_in) v(vdd) v(xdut.nbias) v(xdut.xshaper.in_a) v(xdut.xshaper.in_b)
+.save v(xdut.xshaper.vbi) v(xdut.xshaper.src1) v(xdut.xshaper.lim1_p)
+.save v(xdut.xshaper.lim1_n) v(xdut.xshaper.trim)
 .tran 10p 200n 0 50p
 
 .control
@@ -38,5 +42,44 @@ let idd = -i(Vdd)
 meas tran iavg avg idd from=100n to=200n
 let idle = iavg*1e6
 echo "idle_ua = $&idle"
+
+* input path stress, largest voltage between two terminals of its devices
+let sv = abs(v(clk_in)-v(xdut.xshaper.in_a))
+let dv = abs(v(xdut.xshaper.in_a))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.vbi)-v(xdut.xshaper.in_a))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_n)-v(xdut.xshaper.in_a))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.in_a)-v(xdut.xshaper.src1))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_n)-v(xdut.xshaper.src1))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_p)-v(xdut.xshaper.in_b))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.in_b)-v(xdut.xshaper.src1))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_p)-v(xdut.xshaper.src1))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_p))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_n))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.in_b))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.src1)-v(xdut.nbias))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.trim)-v(xdut.xshaper.in_b))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(vdd)-v(xdut.xshaper.trim))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(en)-v(xdut.xshaper.trim))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(en)-v(xdut.xshaper.vbi))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(vdd)-v(xdut.xshaper.in_a))
+let sv = (sv+dv+abs(sv-dv))/2
+let stress_v = vecmax(sv)
+echo "stress_v = $&stress_v"
 .endc
 .end

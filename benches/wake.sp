@@ -7,6 +7,7 @@ Fatrill wake bench
 .include cells/fatrill.spice
 
 .param fref  = 1.2e9
+.param full  = 0
 .param tstop = 280n
 
 * the input step falls mid-plateau, where both sources are high
@@ -27,9 +28,12 @@ Vc0    coarse0 0  {bit0*vdd}
 Vbench bench_s 0  pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
 Rbench bench_s clk_bench 50
 
-* input clock, 0.6 V peak-to-peak about mid-supply, 200 ohm source
-Vsa    src_a   0  pulse({vdd/2-0.3} {vdd/2+0.3} 1n {tedge} {tedge} {period/2-tedge} {period})
-Vsb    src_b   0  pulse({vdd/2-0.3} {vdd/2+0.3} {1n+50p} {tedge} {tedge} {period/2-tedge} {period})
+* input clock, 0.6 V peak-to-peak about mid-supply or rail to rail (full),
+* 200 ohm source
+.param low   = {full > 0.5 ? 0 : vdd/2-0.3}
+.param high  = {full > 0.5 ? vdd : vdd/2+0.3}
+Vsa    src_a   0  pulse({low} {high} 1n {tedge} {tedge} {period/2-tedge} {period})
+Vsb    src_b   0  pulse({low} {high} {1n+50p} {tedge} {tedge} {period/2-tedge} {period})
 Bsrc   src     0  V = time < {tstep} ? v(src_a) : v(src_b)
 Rsrc   src     clk_in 200
 
@@ -40,6 +44,10 @@ Cloadn out_n   0  100f
 
 .save v(src) v(en) v(ready) v(out_p) v(out_n) i(Vdd)
 .save v(xdut.ref_p) v(xdut.ref_n) v(xdut.vco_p) v(xdut.vco_n)
+* input path nodes for the stress figure
+.save v(clk_in) v(vdd) v(xdut.nbias) v(xdut.xshaper.in_a) v(xdut.xshaper.in_b)
+.save v(xdut.xshaper.vbi) v(xdut.xshaper.src1) v(xdut.xshaper.lim1_p)
+.save v(xdut.xshaper.lim1_n) v(xdut.xshaper.trim)
 * KLU is faster on this size of circuit. XSPICE would cut trtol to 1 for the
 * lock detector's bridges, so the analog default is restored; the 20 ps
 * ceiling keeps every 150 ps edge at eight points or more.
@@ -71,5 +79,44 @@ let power = pavg*1e3
 let swingpp = (smax - smin)*1e3
 echo "power_mw = $&power"
 echo "swing_mv = $&swingpp"
+
+* input path stress, largest voltage between two terminals of its devices
+let sv = abs(v(clk_in)-v(xdut.xshaper.in_a))
+let dv = abs(v(xdut.xshaper.in_a))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.vbi)-v(xdut.xshaper.in_a))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_n)-v(xdut.xshaper.in_a))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.in_a)-v(xdut.xshaper.src1))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_n)-v(xdut.xshaper.src1))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_p)-v(xdut.xshaper.in_b))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.in_b)-v(xdut.xshaper.src1))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_p)-v(xdut.xshaper.src1))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_p))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.lim1_n))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.in_b))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.src1)-v(xdut.nbias))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(xdut.xshaper.trim)-v(xdut.xshaper.in_b))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(vdd)-v(xdut.xshaper.trim))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(en)-v(xdut.xshaper.trim))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(en)-v(xdut.xshaper.vbi))
+let sv = (sv+dv+abs(sv-dv))/2
+let dv = abs(v(vdd)-v(xdut.xshaper.in_a))
+let sv = (sv+dv+abs(sv-dv))/2
+let stress_v = vecmax(sv)
+echo "stress_v = $&stress_v"
 .endc
 .end
