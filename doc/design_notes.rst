@@ -43,8 +43,53 @@ runs. A threshold-referenced core (a gate-source voltage across the resistor)
 does not fit at 1.62 V, because the PMOS mirror's 1 V threshold and the NMOS
 gate-source voltage stack above the supply. A constant-gm core with long
 devices narrowed the spread to 0.66 to 1.30 of tt but no longer followed its
-resistor, so it was not taken. This is open for the corner work, where a swing
-set by a replica is the likely fix.
+resistor, so it was not taken. The swing-regulated bias of notes 1.5 to 1.9
+replaced it.
+
+1.5 Core current with the replica loop
+--------------------------------------
+Once the constant-gm core was split from ``nbias`` to bias only the replica
+loop's amplifier, it ran at about 46 uA a branch and the amplifier's tails
+collapsed its PMOS loads (bias bench, tt). The core resistor was lengthened
+to l=30, which gives about 9 uA a branch.
+
+1.6 Driver for the replica loop
+-------------------------------
+An amplifier driving the gate of a PMOS source into the ``nbias`` diode
+lost regulation at ss_cold (swing 0.485 V against 0.54 V), because the PMOS
+needs its gate near 0.3 V at 1.62 V, below the NMOS pair's output range. The
+amplifier now drives an NMOS whose current a 1:4 PMOS mirror feeds into the
+``nbias`` diode.
+
+1.7 Replica headroom at 1.62 V
+------------------------------
+A series resistor that matched the replica tail's drain to a ring tail's
+held the sensed node above about 0.52 of vdd and slowed recovery from
+overcurrent, and at ss_cold the amplifier's pair went into triode, which
+cost loop gain and 3 % of swing. A short cascode on the swing tap now sets
+the tail's drain, and the loop senses the drop over twelve ring load units
+against 0.6 of vdd, which puts ten units at the ring's swing of a third of
+vdd. Bleeds and larger tails were tried first and moved the swing by -8 to
+-18 %.
+
+1.8 Replica loop start-up and margin
+------------------------------------
+The first replica loop started in 69 ns at tt and 161 ns at ss_cold,
+because the amplifier's output slewed about 0.9 V on a small
+transconductance. A kick pulls the output up while ``nbias`` is below its
+trip point, and the core's start-up was made stronger (31.6, 37.8 and
+31.4 ns at tt, ss_cold and ff_hot, bias bench). The loop then rang with
+about 50 degrees of margin; a series resistor on the compensation MIM adds a
+zero near the ``nbias`` pole (54 to 63 degrees).
+
+1.9 Bias leakage and current
+----------------------------
+Powered down, the first replica cell drew 22 uA at tt, through the pair
+backwards into the output pull-down with both inputs at vdd. A pull-up on
+the mirror diode and the divider's switch moved to its top end cut that, and
+l=0.5 on the divider switch and the kick device cut 502 nA at ff_hot to
+2 nA. The nbias diode's current was cut from 300 to 200 uA, which brings the
+cell to 384 uA at tt.
 
 2. Oscillator
 =============
@@ -93,6 +138,22 @@ of the free-running frequency (-16 % at ss_cold, +24 % at ff_hot at a fixed
 code) and stay monotonic. The code is now decoded into a thermometer of three
 unequal segments.
 
+2.8 Kick too weak at ss_cold
+----------------------------
+The start kick's sense node sat at 0.664 V at ss_cold against a 0.69 V trip,
+because its pull-up and sense device carried the same 3.2 uA (design review,
+C9). The pull-up is now l=8 and the sense device w=2, and the sense node
+reads 5.9 mV at ss_cold (vco_free bench).
+
+2.9 Control pole and codes with the real bias
+---------------------------------------------
+The first control path's pole sat at 100 to 150 MHz. The control pair now
+runs 40 uA branches over 21 kohm into w=12 l=0.2 PMOS mirrors with l=0.3
+diodes and tails, which puts the pole at 939 MHz at tt and 1070 MHz at
+ss_cold (vco_free bench). The coarse segments were re-centred with the
+swing-regulated bias (doc/loop.rst). The code-0 window of 12 periods did not
+fit the bench's 12 ns at 0.95 GHz and now reads 8 periods.
+
 3. Shaper
 =========
 
@@ -105,7 +166,32 @@ exists". One was renamed.
 --------------
 The single-ended first pair's source node slews unevenly, which leaves about
 1 % of duty error (50.95 % at tt, shaper_duty bench). A wider pair was worse
-(52.6 %). This is open.
+(52.6 %). The duty loop of note 3.3 replaced the open-loop stage.
+
+3.3 Duty loop nulled the mean
+-----------------------------
+The first duty loop low-passed the shaped output itself and settled at
+51.7 % (shaper_duty bench, tt), because the shaped rising and falling edges
+differ in shape. A small pair switched by the shaped output now steers its
+whole tail into the filter, so the loop nulls the duty alone.
+
+3.4 Duty amplifier offset
+-------------------------
+The PMOS mirror's 1.2 V source-gate drop left the NMOS pair at the edge of
+saturation with its drains 0.4 to 0.5 V apart, which left 1.4 % of duty
+error (tt). Cascodes moved it to -1.3 % and then +1.9 %. The sense loads were
+raised to 62 kohm, which also form the 20 ns filter and give four times the
+sensitivity, with a w=32 mirror and 30 kohm in its input branch. About 0.2 %
+remains at tt.
+
+3.5 Input stress
+----------------
+With a rail-to-rail input at ff_hot, the first limiter's outputs reached
+2.04 to 2.05 V while powered down and at wake, kicked about 70 mV above vdd
+through the pair's gate-drain capacitance. A PMOS header that is off while
+``en`` is low and 40 kohm bleeds to vss hold them at 1.82 to 1.83 V. A 75 fF
+shunt gave an attenuation near 0.61, above the 0.59 that a rail-to-rail
+input allows, and is now 150 fF.
 
 4. Lock Indicator
 =================
@@ -134,6 +220,29 @@ refill current fell to 7 uA. A 4/0.5 mirror gives 9 uA, and the hold-off reads
 ------------------------------
 The d_cosim instance adds 1 ns by default. Its ``delay`` is now set to 10 ps,
 like every bridge delay.
+
+4.5 Hold-off spread with the real bias
+--------------------------------------
+With the swing-regulated bias cell, the hold-off read 25.2 ns at ss_cold,
+16.3 ns at tt and 11.8 ns at ff_hot (holdoff bench). The refill current went
+as swing over R, so the hold-off followed R times C, which is high at ss_cold
+and low at ff_hot, and the inverter's trip point added to it. Skewing the
+output inverter to trip near vdd less a PMOS threshold narrowed the spread to
+30.3, 23.1 and 19.2 ns with the same mirror, and a stronger skew did not help
+(36.5, 27.1 and 22.4 ns). The mirror was then replaced by a poly resistor
+from vdd, so the capacitor charges along an RC curve. The skewed trip falls
+earlier on that curve at ss_cold (low vdd, high threshold) and later at
+ff_hot, which offsets the spread of R times C. With 113 kohm the hold-off
+read 23.1, 21.0 and 22.2 ns, and the resistor was cut to 75 kohm to centre
+the window.
+
+4.6 A slip after ready
+----------------------
+With two low synchronised samples needed to clear ``ready``, a single slip
+after ``ready`` is missed whenever the hold-off's low pulse spans only one
+bench-clock edge, about 60 % of the time (design review, V2). One low sample
+now clears ``ready``, and the hold-off, at 12 ns or more, always spans at
+least one bench-clock edge (row slip_clears_ready, holdoff bench).
 
 5. Loop
 =======
@@ -182,24 +291,34 @@ named ``b``, so the vector is never made. Comparisons use ``gt``.
 The Icarus co-simulation cannot be reused after a ``reset``, so a deck that
 needs two cases runs them in one transient, with a power-down between them.
 
-4.5 Hold-off spread with the real bias
---------------------------------------
-With the swing-regulated bias cell, the hold-off read 25.2 ns at ss_cold,
-16.3 ns at tt and 11.8 ns at ff_hot (holdoff bench). The refill current went
-as swing over R, so the hold-off followed R times C, which is high at ss_cold
-and low at ff_hot, and the inverter's trip point added to it. Skewing the
-output inverter to trip near vdd less a PMOS threshold narrowed the spread to
-30.3, 23.1 and 19.2 ns with the same mirror, and a stronger skew did not help
-(36.5, 27.1 and 22.4 ns). The mirror was then replaced by a poly resistor
-from vdd, so the capacitor charges along an RC curve. The skewed trip falls
-earlier on that curve at ss_cold (low vdd, high threshold) and later at
-ff_hot, which offsets the spread of R times C. With 113 kohm the hold-off
-read 23.1, 21.0 and 22.2 ns, and the resistor was cut to 75 kohm to centre
-the window.
+5.6 Filter read low
+-------------------
+With R1 at 50 kohm the filter read only 29.7 kohm (pd_curve bench, tt),
+because the detector's l=0.15 selector devices sat in parallel with it. They
+are now l=0.5 (43.7 kohm with that R1).
 
-4.6 A slip after ready
-----------------------
-Clearing ``ready`` after two low synchronised samples missed a single slip
-whenever the hold-off's low pulse fell across only one bench-clock edge. One
-low sample now clears ``ready``; the hold-off, at 12 ns or more, always
-spans at least one bench-clock edge.
+5.7 Ripple capacitor and margin
+-------------------------------
+The 25 fF ripple capacitors across the filter cost margin (55.9 degrees and
+23.7 % of step overshoot at tt). Without them the margin is 60.2 degrees and
+the overshoot 18.2 %.
+
+5.8 Step overshoot at ss_cold
+-----------------------------
+With the swing-regulated bias the crossover rises at ss_cold. With R2 at
+1.5 kohm and C1 at 6.6 pF the step overshoot read 26.5 % at 1.2 GHz and
+30.8 % at 1.26 GHz there (loop_ac margin 53.4 degrees at 118 MHz). R2 is now
+1.2 kohm with C1 at 8.3 pF (18.5, 16.8 and 20.9 % at 1.2, 1.14 and
+1.26 GHz).
+
+5.9 Control pair tail at ss_cold
+--------------------------------
+The amplifier's output sat at 1.017 V at ss_cold, leaving 0.23 V across the
+control pair's tail (amp_ac bench). The amplifier's PMOS sources were raised
+from 2.4 to 3.2 times the reference, which gives 1.092 V and 0.289 V.
+
+5.10 Results lost between analyses
+----------------------------------
+Values computed in a control block after one analysis are lost when the next
+analysis starts. The block benches keep their results in vectors made
+before the first analysis.
