@@ -7,9 +7,9 @@ SIGNOFF  ?= signoff
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl unit signoff test wake sim pending clean
+.PHONY: all rtl gds unit signoff test wake sim pending clean
 
-all: rtl
+all: rtl gds
 
 # ==============================================================================
 # Build
@@ -19,6 +19,12 @@ rtl: build/rtl/lockdet.vvp
 build/rtl/lockdet.vvp: rtl/lockdet.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+gds: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	mkdir -p $(@D)
+	$(PYTHON) layout/vco_core.py $@
 
 # ==============================================================================
 # Tests and sign-off

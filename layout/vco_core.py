@@ -1,0 +1,696 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# vco_core.py   Layout of the VCO core
+# ==============================================================================
+import os
+import sys
+
+import klayout.db as db
+
+# ==============================================================================
+# Device sizes
+# ==============================================================================
+# Drawn width, length and fingers of every device, from cells/vco_core.spice.
+# Devices that share a diffusion row must keep one finger width.
+MOS = {
+    # fine control
+    "ca":   (20.0,  0.15, 8),
+    "ta":   (4.0,   1.0,  2),
+    "pa":   (12.0,  0.2,  4),
+    "df":   (1.2,   0.3,  1),
+    # coarse code and kick
+    "logn": (0.42,  0.15, 1),
+    "logp": (0.84,  0.15, 1),
+    "kp":   (0.42,  8.0,  1),
+    "ks":   (2.0,   1.0,  1),
+    # ring stage
+    "in":   (15.0,  0.15, 6),
+    "cc":   (8.0,   0.15, 4),
+    "tail": (15.0,  1.0,  6),
+    "fine": (2.25,  0.3,  1),
+    "sw1":  (6.0,   0.5,  4),
+    "sw2":  (3.0,   0.5,  2),
+    "sw3":  (3.0,   0.5,  2),
+    # driver and edge combining
+    "drv":  (10.0,  0.15, 4),
+    "dtl":  (20.0,  1.0,  8),
+    "st":   (20.0,  0.15, 8),
+    "stl":  (25.0,  1.0,  10),
+    "bias": (4.0,   1.0,  2),
+    "cg":   (20.0,  0.15, 8),
+}
+
+# res_high_po width and length
+RES = {
+    "deg":  (0.35, 20.6),
+    "rc":   (0.69, 2.07),
+    "rl":   (0.69, 3.13),
+    "dc":   (0.69, 4.19),
+    "dl":   (0.69, 3.13),
+    "cgb":  (0.35, 10.34),
+    "cgg":  (0.35, 4.06),
+    "out":  (1.41, 4.0),
+}
+
+# cap_mim_m3_1 side
+CAP = {
+    "fix":  7.9,
+    "c1":   6.06,
+    "c2":   3.49,
+    "c3":   3.33,
+    "kick": 2.0,
+}
+
+# ==============================================================================
+# Layers and rules
+# ==============================================================================
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
+}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+GRID = 0.005
+REGION = 0.36          # contacted source or drain between gates
+TRACK = 0.5            # pitch of the tracks below a row and the buses above it
+WIDTH = {"li": 0.17, "met1": 0.26, "met2": 0.26, "met3": 0.4, "met4": 0.4}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ==============================================================================
+# Drawing primitives
+# ==============================================================================
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in LAYER.items()}
+        self.label_index = {key: self.layout.layer(*value) for key, value in LABEL.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def wire(self, layer, x1, y1, x2, y2, width=None):
+        """Straight wire with square ends of half its width."""
+        half = (width or WIDTH[layer]) / 2
+        self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def path(self, layer, points, width=None):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.wire(layer, x1, y1, x2, y2, width)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
+
+    # vias ------------------------------------------------------------------
+    def via(self, x, y, lower, upper=None):
+        """Cut and landing pads from one metal to the next."""
+        if lower == "li":
+            self.square("mcon", x, y, 0.17)
+            self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+            self.box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        elif lower == "met1":
+            self.square("via1", x, y, 0.15)
+            self.square("met1", x, y, 0.32)
+            self.square("met2", x, y, 0.32)
+        elif lower == "met2":
+            self.square("via2", x, y, 0.2)
+            self.square("met2", x, y, 0.37)
+            self.square("met3", x, y, 0.4)
+        elif lower == "met3":
+            self.square("via3", x, y, 0.2)
+            self.square("met3", x, y, 0.5)
+            self.square("met4", x, y, 0.5)
+
+    def stack(self, x, y, lower, upper):
+        for layer in METALS[METALS.index(lower):METALS.index(upper)]:
+            self.via(x, y, layer)
+
+    # taps ------------------------------------------------------------------
+    def tap_strip(self, x1, x2, y, well=False):
+        """Substrate tap (or n-well tap) strip centred on y, with a met1 rail."""
+        self.box("tap", x1, y - 0.205, x2, y + 0.205)
+        self.box("nsdm" if well else "psdm", x1 - 0.13, y - 0.335, x2 + 0.13, y + 0.335)
+        count = int((x2 - x1 - 0.12 - 0.17) / 0.34) + 1
+        start = (x1 + x2) / 2 - (count - 1) * 0.34 / 2
+        for k in range(count):
+            self.square("licon", start + k * 0.34, y, 0.17)
+        self.box("li", x1, y - 0.085, x2, y + 0.085)
+        count = int((x2 - x1 - 0.12 - 0.17) / 0.36) + 1
+        start = (x1 + x2) / 2 - (count - 1) * 0.36 / 2
+        for k in range(count):
+            self.square("mcon", start + k * 0.36, y, 0.17)
+        self.box("met1", x1 - 0.03, y - 0.145, x2 + 0.03, y + 0.145)
+
+
+# ==============================================================================
+# MOS rows
+# ==============================================================================
+class Band:
+    """Rows that share a diffusion top, bus heights, track slots and a rail.
+
+    Gate nets are contacted on met1 buses above the diffusion, one height a
+    bus; source and drain nets land on met2 tracks below it, one height a
+    slot. Rows side by side in a band can be joined along any bus or track.
+    """
+
+    def __init__(self, canvas, kind, top, tallest, slots, buses):
+        self.canvas, self.kind, self.top = canvas, kind, top
+        self.pad_bottom = top + 0.25
+        self.pad_top = self.pad_bottom + 0.33
+        self.bus = [self.pad_top + 0.35 + k * TRACK for k in range(buses)]
+        self.slot = [top - tallest - 0.45 - k * TRACK for k in range(slots)]
+        self.rail = self.slot[-1] - TRACK - 0.2 if slots else top - tallest - 0.65
+        self.upper = self.bus[-1] + 0.2 if buses else self.pad_top
+        self.rows = []
+
+    def join_bus(self, index, x1, x2):
+        self.canvas.box("met1", x1, self.bus[index] - 0.115, x2, self.bus[index] + 0.115)
+
+    def join_track(self, index, x1, x2):
+        self.canvas.wire("met2", x1, self.slot[index], x2, self.slot[index])
+
+    def join_rail(self, x1, x2):
+        self.canvas.box("met1", x1, self.rail - 0.145, x2, self.rail + 0.145)
+
+
+class Row:
+    """One diffusion row of fingers in a band.
+
+    sequence alternates region and gate nets, starting and ending with a
+    region. A gate named None is an end dummy, tied to the region beside it
+    on the outside. buses and tracks give the bus and slot of each net; the
+    rail net runs down to the tap rail instead of a track.
+    """
+
+    def __init__(self, band, x0, length, width, sequence, buses, tracks, rail):
+        self.band, self.canvas = band, band.canvas
+        self.x0, self.length, self.width = x0, length, width
+        self.y0 = band.top - width
+        self.sequence, self.rail = sequence, rail
+        self.bus_index = {net: k for k, net in enumerate(buses) if net is not None}
+        self.track_index = {net: k for k, net in enumerate(tracks) if net is not None}
+        self.regions = sequence[0::2]
+        self.gates = sequence[1::2]
+        self.pitch = REGION + length
+        self.x1 = x0 + len(self.gates) * self.pitch + REGION
+        self.bus_x = {}
+        self.draw()
+        band.rows.append(self)
+
+    def region_x(self, index):
+        return self.x0 + index * self.pitch + REGION / 2
+
+    def gate_x(self, index):
+        return self.x0 + REGION + index * self.pitch
+
+    def draw(self):
+        c, band, y0, w = self.canvas, self.band, self.y0, self.width
+        c.box("diff", self.x0, y0, self.x1, y0 + w)
+        implant = "psdm" if band.kind == "p" else "nsdm"
+        c.box(implant, self.x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y0 + w + 0.125)
+
+        # source and drain contacts
+        count = int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+        licon_start = y0 + w / 2 - (count - 1) * 0.17
+        mcount = int((w - 0.12 - 0.17) / 0.36 + 1e-6) + 1
+        mcon_start = y0 + w / 2 - (mcount - 1) * 0.18
+        top_contact = max(licon_start + (count - 1) * 0.34, mcon_start + (mcount - 1) * 0.36) + 0.085
+        bottom_contact = min(licon_start, mcon_start) - 0.085
+        for index, net in enumerate(self.regions):
+            x = self.region_x(index)
+            for k in range(count):
+                c.square("licon", x, licon_start + k * 0.34, 0.17)
+            for k in range(mcount):
+                c.square("mcon", x, mcon_start + k * 0.36, 0.17)
+            c.box("li", x - 0.085, bottom_contact - 0.08, x + 0.085, top_contact + 0.08)
+            if net == self.rail:
+                low = band.rail
+            else:
+                low = band.slot[self.track_index[net]] - 0.16
+                c.via(x, band.slot[self.track_index[net]], "met1")
+            c.box("met1", x - 0.13, low, x + 0.13, max(top_contact + 0.06, low + 0.4))
+
+        # tracks
+        for net in self.track_index:
+            x1, x2, y = self.track_span(net)
+            c.wire("met2", x1, y, x2, y)
+
+        # gates and their pads
+        for index in range(len(self.gates)):
+            x = self.gate_x(index)
+            c.box("poly", x, y0 - 0.13, x + self.length, band.pad_bottom)
+        groups = []
+        for index, net in enumerate(self.gates):
+            if groups and net is not None and groups[-1][0] == net:
+                groups[-1][2] = index
+            else:
+                groups.append([net, index, index])
+        for net, first, last in groups:
+            left = self.gate_x(first)
+            right = self.gate_x(last) + self.length
+            if right - left < 0.27:
+                middle = (left + right) / 2
+                left, right = middle - 0.135, middle + 0.135
+            c.box("poly", left, band.pad_bottom, right, band.pad_top)
+            count = int((right - left - 0.1 - 0.17) / 0.34 + 1e-6) + 1
+            middle = (left + right) / 2
+            xs = [middle + (k - (count - 1) / 2) * 0.34 for k in range(count)]
+            ymid = (band.pad_bottom + band.pad_top) / 2
+            for x in xs:
+                c.square("licon", x, ymid, 0.17)
+            c.box("li", xs[0] - 0.085, band.pad_bottom, xs[-1] + 0.085, band.pad_top)
+            if net is None:
+                outer = 0 if first == 0 else len(self.regions) - 1
+                rx = self.region_x(outer)
+                c.box("li", min(rx, middle) - 0.085, band.pad_bottom, max(rx, middle) + 0.085, band.pad_top)
+                c.box("li", rx - 0.085, bottom_contact - 0.08, rx + 0.085, band.pad_top)
+                continue
+            by = band.bus[self.bus_index[net]]
+            c.box("li", middle - 0.085, band.pad_top - 0.1, middle + 0.085, by + 0.085)
+            c.square("mcon", middle, by, 0.17)
+            self.bus_x.setdefault(net, []).append(middle)
+        c.box("npc", self.x0 - 0.1, band.pad_bottom - 0.05, self.x1 + 0.1, band.pad_top + 0.1)
+        for net in self.bus_x:
+            x1, x2, y = self.bus_span(net)
+            c.box("met1", x1, y - 0.115, x2, y + 0.115)
+
+        # body tap
+        c.tap_strip(self.x0, self.x1, band.rail, well=band.kind == "p")
+
+    def bus_span(self, net):
+        xs = self.bus_x[net]
+        left, right = min(xs) - 0.145, max(xs) + 0.145
+        if right - left < 0.4:
+            left, right = (left + right) / 2 - 0.2, (left + right) / 2 + 0.2
+        return left, right, self.band.bus[self.bus_index[net]]
+
+    def track_span(self, net):
+        xs = [self.region_x(i) for i, n in enumerate(self.regions) if n == net]
+        return min(xs), max(xs), self.band.slot[self.track_index[net]]
+
+
+def pair_sequence(source, drain_a, drain_b, gate_a, gate_b, fingers):
+    """Interdigitated pair on a common source with end dummies, ABBA order."""
+    sequence = [source, None, source]
+    order = []
+    for k in range(fingers // 2):
+        order += [(drain_a, gate_a), (drain_b, gate_b)] if k % 2 == 0 else [(drain_b, gate_b), (drain_a, gate_a)]
+    for drain, gate in order:
+        sequence += [gate, drain, gate, source]
+    return sequence + [None, source]
+
+
+def single_sequence(source, drain, gate, fingers, dummies=False):
+    sequence = [source, None, source] if dummies else [source]
+    for k in range(fingers):
+        sequence += [gate, drain if k % 2 == 0 else source]
+    if fingers % 2:
+        sequence += [None, drain] if dummies else []
+    else:
+        sequence += [None, source] if dummies else []
+    return sequence
+
+
+# ==============================================================================
+# Resistors and capacitors
+# ==============================================================================
+HEAD = 2.3
+
+
+def resistor_row(canvas, x0, y0, width, lengths, pitch=None, align_top=False):
+    """res_high_po strips side by side.
+
+    Strips start level at y0, or end level when align_top is set. Returns the
+    (x, y) of the met1 contact of the bottom and top head of each strip.
+    """
+    c = canvas
+    pitch = pitch or width + 1.0
+    tallest = max(lengths)
+    heads = []
+    for index, length in enumerate(lengths):
+        x = x0 + index * pitch
+        y = y0 + (tallest - length if align_top else 0.0)
+        c.box("poly", x, y - HEAD, x + width, y + length + HEAD)
+        c.box("polyres", x, y, x + width, y + length)
+        points = []
+        for ya in (y - 2.22, y + length + 0.06):
+            c.box("licon", x + (width - 0.19) / 2, ya + 0.08, x + (width + 0.19) / 2, ya + 2.08)
+            c.box("li", x + (width - 0.37) / 2, ya, x + (width + 0.37) / 2, ya + 2.16)
+            c.square("mcon", x + width / 2, ya + 1.08, 0.17)
+            c.box("met1", x + (width - 0.37) / 2, ya + 0.7, x + (width + 0.37) / 2, ya + 1.46)
+            points.append((x + width / 2, ya + 1.08))
+        heads.append(points)
+    x1 = x0 + (len(lengths) - 1) * pitch + width
+    low = min(y0 + (tallest - length if align_top else 0.0) for length in lengths)
+    high = max(y0 + (tallest - length if align_top else 0.0) + length for length in lengths)
+    c.box("rpm", x0 + width / 2 - 0.7, low - 2.5, x1 - width / 2 + 0.7, high + 2.5)
+    c.box("psdm", x0 - 0.11, low - 2.41, x1 + 0.11, high + 2.41)
+    c.box("npc", x0 - 0.095, low - 2.395, x1 + 0.095, high + 2.395)
+    return heads
+
+
+def mim(canvas, x, y, side):
+    """cap_mim_m3_1 with its lower left corner of capm at (x, y).
+
+    The top plate is brought up on met4 over the whole cap; the bottom plate
+    met3 reaches 0.3 um past capm on every side.
+    """
+    c = canvas
+    c.box("met3", x - 0.3, y - 0.3, x + side + 0.3, y + side + 0.3)
+    c.box("capm", x, y, x + side, y + side)
+    count = int((side - 0.8 - 0.2) / 0.6) + 1
+    span = (count - 1) * 0.6
+    for i in range(count):
+        for j in range(count):
+            c.square("via3", x + side / 2 - span / 2 + i * 0.6, y + side / 2 - span / 2 + j * 0.6, 0.2)
+    inset = side / 2 - span / 2 - 0.2
+    c.box("met4", x + inset, y + inset, x + side - inset, y + side - inset)
+
+
+# ==============================================================================
+# Floorplan
+# ==============================================================================
+# Heights of the bands, from the bottom rail up. Every stage uses the same
+# heights, so rails, buses and global lines run straight through the row.
+SLICE = 37.0
+TAIL_TOP = 4.65
+PAIR_TOP = 14.25
+SWITCH_TOP = 49.15
+GLOBAL_Y = {"g_fast": 6.6, "g_slow": 7.2, "sum_x": 7.8, "sum_y": 8.4}
+CHANNEL_Y = 16.8
+CHANNEL_PITCH = 1.0
+CHANNEL_ORDER = ["vss", "ring1_p", "ring1_n", "ring2_p", "ring2_n", "ring3_p", "ring3_n", "vss"]
+VDD_Y = 24.8
+LOAD_Y = 28.0
+JOG_Y = 34.4
+CAP_Y = 35.8
+UPPER_VSS_Y = 51.6
+CAP_TOP_Y = 60.2
+STUB_Y = 24.3
+CAP_SHIFT = 1.0
+TRUNK = 16.9
+
+
+def channel_y(net_index):
+    return CHANNEL_Y + net_index * CHANNEL_PITCH
+
+
+def pair_sequence(source, drain_a, drain_b, gate_a, gate_b, fingers):
+    """Pair on a common source, fingers in ABBA order, end dummies."""
+    sequence = [source, None, source]
+    for k in range(fingers // 2):
+        order = [(drain_a, gate_a), (drain_b, gate_b)]
+        if k % 2:
+            order.reverse()
+        for drain, gate in order:
+            sequence += [gate, drain, gate, source]
+    return sequence + [None, source]
+
+
+def fingers(name):
+    width, length, count = MOS[name]
+    return width / count, length, count
+
+
+def stage(c, bands, x, k):
+    """One ring stage with its driver and steering pair, origin x."""
+    prev = 3 if k == 1 else k - 1
+    ring_p, ring_n = f"ring{k}_p", f"ring{k}_n"
+    in_p, in_n = f"ring{prev}_p", f"ring{prev}_n"
+    src, cc, dsrc, st = f"src{k}", f"cc{k}", f"dsrc{k}", f"st{k}"
+    drv_p, drv_n = f"drv{k}_p", f"drv{k}_n"
+    tail, pair, switch = bands["tail"], bands["pair"], bands["switch"]
+    pins = {}
+
+    # tails on nbias
+    wf, length, _ = fingers("tail")
+    sequence = ["vss", None, "vss"]
+    for net, name in ((src, "tail"), (dsrc, "dtl"), (st, "stl")):
+        assert abs(MOS[name][0] / MOS[name][2] - wf) < 1e-6 and MOS[name][2] % 2 == 0
+        sequence += ["nbias", net, "nbias", "vss"] * (MOS[name][2] // 2)
+    sequence += [None, "vss"]
+    tails = Row(tail, x + 0.5, length, wf, sequence, ["nbias"], [src, dsrc, st], "vss")
+
+    # pairs
+    wf, length, count = fingers("in")
+    inputs = Row(pair, x + 0.5, length, wf, pair_sequence(src, ring_p, ring_n, in_p, in_n, count),
+                 [in_p, in_n], [src, ring_p, ring_n], "vss")
+    wf, length, _ = fingers("fine")
+    fine = Row(pair, inputs.x1 + 0.8, length, wf, [src, None, src, "g_fast", "vss", "g_slow", cc, None, cc],
+               ["g_fast", "g_slow"], [src, None, None, cc], "vss")
+    wf, length, count = fingers("cc")
+    latch = Row(pair, fine.x1 + 0.8, length, wf, pair_sequence(cc, ring_n, ring_p, ring_p, ring_n, count),
+                [ring_p, ring_n], [None, ring_p, ring_n, cc], "vss")
+    wf, length, count = fingers("drv")
+    driver = Row(pair, latch.x1 + 0.8, length, wf, pair_sequence(dsrc, drv_n, drv_p, ring_p, ring_n, count),
+                 [ring_p, ring_n], [dsrc, drv_p, drv_n], "vss")
+    wf, length, count = fingers("st")
+    steer = Row(pair, driver.x1 + 2.0, length, wf, pair_sequence(st, "sum_x", "sum_y", drv_p, drv_n, count),
+                [drv_p, drv_n], [st, "sum_x", "sum_y"], "vss")
+    middle = (latch.x0 + latch.x1) / 2
+    pins["middle"] = middle
+
+    # joins along the pair band
+    pair.join_track(0, inputs.track_span(src)[1], fine.track_span(src)[0])
+    pair.join_track(1, inputs.track_span(ring_p)[0], middle - 1.69)
+    pair.join_track(2, inputs.track_span(ring_n)[0], middle + 1.69)
+    pair.join_track(3, fine.track_span(cc)[0], latch.track_span(cc)[1])
+    for net in (ring_p, ring_n):
+        index = latch.bus_index[net]
+        x1 = min(latch.bus_span(net)[0], middle - 1.9)
+        pair.join_bus(index, x1, driver.bus_span(net)[1])
+
+    # tail sources up to the pairs
+    for net, xs in ((src, inputs.x0 + 2.0), (dsrc, driver.x0 + 1.0), (st, steer.x0 + 4.0)):
+        low = tail.slot[tails.track_index[net]]
+        high = pair.slot[0]
+        c.stack(xs, low, "met2", "met3")
+        c.stack(xs, high, "met2", "met3")
+        c.wire("met3", xs, low, xs, high)
+    c.wire("met2", driver.x0 + 1.0, pair.slot[0], driver.track_span(dsrc)[0], pair.slot[0])
+
+    # steering drains down to the summing lines
+    for net, xs in (("sum_x", steer.x1 - 3.2), ("sum_y", steer.x1 - 1.6)):
+        slot = pair.slot[steer.track_index[net]]
+        c.stack(xs, slot, "met2", "met3")
+        c.stack(xs, GLOBAL_Y[net], "met2", "met3")
+        c.wire("met3", xs, slot, xs, GLOBAL_Y[net])
+
+    # fine gates down to the control lines
+    for net, xs in (("g_fast", fine.x0 + 0.7), ("g_slow", fine.x1 - 0.7)):
+        y = pair.bus[fine.bus_index[net]]
+        c.box("met1", min(xs, fine.bus_span(net)[0]) - 0.16, y - 0.115, max(xs, fine.bus_span(net)[1]) + 0.16, y + 0.115)
+        c.stack(xs, y, "met1", "met3")
+        c.stack(xs, GLOBAL_Y[net], "met2", "met3")
+        c.wire("met3", xs, y, xs, GLOBAL_Y[net])
+
+    # driver outputs to the steering gates, up through the channel
+    drive_x = {drv_p: driver.x1 + 0.5, drv_n: driver.x1 + 1.5}
+    for net, xs in drive_x.items():
+        index = driver.track_index[net]
+        c.wire("met2", driver.track_span(net)[1], pair.slot[index], xs, pair.slot[index])
+        c.stack(xs, pair.slot[index], "met2", "met4")
+        bus = pair.bus[steer.bus_index[net]]
+        c.box("met1", xs - 0.16, bus - 0.115, steer.bus_span(net)[0], bus + 0.115)
+        c.stack(xs, bus, "met1", "met4")
+
+    # ring outputs: latch drains and gates, driver gates
+    out_x = {ring_p: middle - 1.69, ring_n: middle + 1.69}
+    for net, xs in out_x.items():
+        slot = pair.slot[latch.track_index[net]]
+        bus = pair.bus[latch.bus_index[net]]
+        c.stack(xs, slot, "met2", "met4")
+        c.stack(xs, bus, "met1", "met4")
+    # ring inputs on the input pair gates
+    centre = (inputs.x0 + inputs.x1) / 2
+    in_x = {in_p: centre - 0.8, in_n: centre + 0.8}
+    for net, xs in in_x.items():
+        bus = pair.bus[inputs.bus_index[net]]
+        c.stack(xs, bus, "met1", "met4")
+        c.wire("met4", xs, bus, xs, STUB_Y)
+        c.stack(xs, channel_y(CHANNEL_ORDER.index(net)), "met3", "met4")
+    pins["channel_x"] = sorted(list(in_x.values()) + list(out_x.values()))
+
+    # ring loads, common resistor in the middle
+    width, load = RES["rl"]
+    common = RES["rc"][1]
+    pitch = width + 1.0
+    x0 = middle - 2 * pitch - width / 2
+    heads = resistor_row(c, x0, LOAD_Y, width, [load, load, common, load, load], pitch, align_top=True)
+    top_y = heads[1][1][1]
+    c.wire("met1", heads[1][1][0], top_y, heads[3][1][0], top_y, 0.37)
+    for index in (0, 4):
+        (bx, by), (tx, ty) = heads[index]
+        c.wire("met1", bx, by, tx, ty, 0.37)
+        c.stack(bx, by, "met1", "met2")
+        c.wire("met2", bx, by, bx, VDD_Y)
+    bx, by = heads[2][0]
+    c.stack(bx, by, "met1", "met2")
+    c.wire("met2", bx, by, bx, VDD_Y)
+    for net, index in ((ring_p, 1), (ring_n, 3)):
+        xs = out_x[net]
+        bx, by = heads[index][0]
+        assert abs(bx - xs) < 1e-6
+        c.stack(xs, by, "met1", "met4")
+        c.stack(xs, channel_y(CHANNEL_ORDER.index(net)), "met3", "met4")
+
+    # driver loads
+    width, load = RES["dl"]
+    common = RES["dc"][1]
+    centre = steer.x0 - 0.3
+    x0 = centre - 2 * pitch - width / 2
+    dheads = resistor_row(c, x0, LOAD_Y, width, [load, load, common, load, load], pitch, align_top=True)
+    c.wire("met1", dheads[1][1][0], top_y, dheads[3][1][0], top_y, 0.37)
+    for index in (0, 4):
+        (bx, by), (tx, ty) = dheads[index]
+        c.wire("met1", bx, by, tx, ty, 0.37)
+        c.stack(bx, by, "met1", "met2")
+        c.wire("met2", bx, by, bx, VDD_Y)
+    bx, by = dheads[2][0]
+    c.stack(bx, by, "met1", "met2")
+    c.wire("met2", bx, by, bx, VDD_Y)
+    for net, index in ((drv_p, 1), (drv_n, 3)):
+        hx, hy = dheads[index][0]
+        xs = drive_x[net]
+        slot = pair.slot[driver.track_index[net]]
+        c.path("met4", [(xs, slot), (xs, VDD_Y + 0.8), (hx, VDD_Y + 0.8), (hx, hy)])
+        c.stack(hx, hy, "met1", "met4")
+
+    # ring outputs up to their capacitors
+    trunk = {ring_p: middle - TRUNK, ring_n: middle + TRUNK}
+    for net in (ring_p, ring_n):
+        pins[net] = trunk[net]
+        slot = pair.slot[latch.track_index[net]]
+        c.path("met4", [(out_x[net], slot), (out_x[net], JOG_Y), (trunk[net], JOG_Y), (trunk[net], CAP_TOP_Y)])
+    pins["trunk"] = trunk
+    pins["switch"] = capacitors(c, switch, x, k, middle, trunk)
+    return pins
+
+
+def capacitors(c, switch, x, k, middle, trunk):
+    """Coarse and fixed capacitors of both outputs, and their switches.
+
+    The n side is the p side turned about the centre of the switch band, so
+    both outputs see the same plates, bars and tabs.
+    """
+    order = ["fix", "c1", "c2", "c3", "kick"]
+    plates = [CAP[name] + 0.6 for name in order]
+    span = sum(plates) + 1.2 * (len(order) - 1)
+    lefts, position = [], middle - span / 2 + CAP_SHIFT
+    for plate in plates:
+        lefts.append(position)
+        position += plate + 1.2
+
+    # switches, an even number of fingers each
+    wf, length, _ = fingers("sw1")
+    rows = {}
+    for side in ("p", "n"):
+        bottoms = [f"bot{k}{side}{index}" for index in (1, 2, 3)]
+        sequence = ["vss", None, "vss"]
+        for net, sel, name in zip(bottoms, ("sel1", "sel2", "sel3"), ("sw1", "sw2", "sw3")):
+            count = MOS[name][2]
+            assert abs(MOS[name][0] / count - wf) < 1e-6 and count % 2 == 0 and MOS[name][1] == length
+            sequence += [sel, net, sel, "vss"] * (count // 2)
+        sequence += [None, "vss"]
+        width = (len(sequence) // 2) * (REGION + length) + REGION
+        x0 = middle + 0.6 if side == "p" else middle - 0.6 - width
+        rows[side] = Row(switch, x0, length, wf, sequence, ["sel1", "sel2", "sel3"], bottoms, "vss")
+    switch.join_bus(0, rows["n"].bus_span("sel1")[1], rows["p"].bus_span("sel1")[0])
+    switch.join_bus(1, rows["n"].bus_span("sel2")[1], rows["p"].bus_span("sel2")[0])
+    switch.join_bus(2, rows["n"].bus_span("sel3")[1], rows["p"].bus_span("sel3")[0])
+
+    for side in ("p", "n"):
+        mirror = side == "n"
+        net = f"ring{k}_{side}"
+        row = rows[side]
+        for index, name in enumerate(order):
+            size = CAP[name]
+            left = lefts[index]
+            if mirror:
+                left = 2 * middle - left - (size + 0.6)
+            cx = left + 0.3
+            cy = CAP_TOP_Y - size if mirror else CAP_Y
+            mim(c, cx, cy, size)
+
+            # top plate bar to the trunk
+            bar_y = cy + size - 0.7 if mirror else cy + 0.7
+            tx = trunk[net]
+            c.box("met4", min(tx, cx + 0.5) - 0.2, bar_y - 0.5, max(tx, cx + size - 0.5) + 0.2, bar_y + 0.5)
+
+            # bottom plate tab down or up into the switch band
+            tab_x = cx + 0.6 if mirror else cx + size - 0.6
+            if name in ("c1", "c2", "c3"):
+                bottom = f"bot{k}{side}{name[1]}"
+                y = switch.slot[row.track_index[bottom]]
+                x1, x2, _ = row.track_span(bottom)
+                c.wire("met2", min(x1, tab_x), y, max(x2, tab_x), y)
+            elif name == "kick" and k == 1 and side == "p":
+                y = switch.slot[3]
+            elif mirror:
+                y = UPPER_VSS_Y
+            else:
+                y = switch.rail
+            edge = cy - 0.3 if mirror else cy + size + 0.3
+            c.box("met3", tab_x - 0.4, min(edge, y - 0.2), tab_x + 0.4, max(edge, y + 0.2))
+            c.stack(tab_x, y, "met2", "met3")
+            if y == switch.rail:
+                c.via(tab_x, y, "met1")
+    return rows
+
+
+def core(name="vco_core"):
+    c = Canvas(name)
+    bands = {
+        "tail": Band(c, "n", TAIL_TOP, 2.5, 3, 1),
+        "pair": Band(c, "n", PAIR_TOP, 2.5, 4, 2),
+        "switch": Band(c, "n", SWITCH_TOP, 1.5, 4, 3),
+    }
+    x_first = LEFT
+    x_last = LEFT + 3 * SLICE
+    stages = [stage(c, bands, LEFT + (k - 1) * SLICE, k) for k in (1, 2, 3)]
+
+    # rails, buses and lines through the row
+    for band in bands.values():
+        band.join_rail(x_first, x_last)
+    bands["tail"].join_bus(0, x_first, x_last)
+    for index in range(3):
+        bands["switch"].join_bus(index, x_first, x_last)
+    for y in GLOBAL_Y.values():
+        c.wire("met2", x_first, y, x_last, y)
+    c.wire("met2", x_first, UPPER_VSS_Y, x_last, UPPER_VSS_Y)
+    c.wire("met2", x_first, VDD_Y, x_last, VDD_Y)
+
+    # ring channel
+    xs = [x for pins in stages for x in pins["channel_x"]]
+    for index, net in enumerate(CHANNEL_ORDER):
+        c.wire("met3", min(xs) - 1.0, channel_y(index), max(xs) + 1.0, channel_y(index))
+    return c, bands, stages
+
+
+LEFT = 30.0
+
+
+def main(argv):
+    out = argv[1] if len(argv) > 1 else "build/gds/vco_core.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    c, _, _ = core()
+    c.layout.write(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
