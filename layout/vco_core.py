@@ -177,6 +177,10 @@ class Band:
         self.upper = self.bus[-1] + 0.2 if buses else self.pad_top
         self.rows = []
 
+    def well(self, x1, x2):
+        """n-well over the rows and the tap rail of a pfet band."""
+        self.canvas.box("nwell", x1, self.rail - 0.4, x2, self.top + 0.3)
+
     def join_bus(self, index, x1, x2):
         self.canvas.box("met1", x1, self.bus[index] - 0.115, x2, self.bus[index] + 0.115)
 
@@ -246,6 +250,8 @@ class Row:
 
         # tracks
         for net in self.track_index:
+            if net not in self.regions:
+                continue
             x1, x2, y = self.track_span(net)
             c.wire("met2", x1, y, x2, y)
 
@@ -578,6 +584,7 @@ def stage(c, bands, x, k):
         c.path("met4", [(out_x[net], slot), (out_x[net], JOG_Y), (trunk[net], JOG_Y), (trunk[net], CAP_TOP_Y)])
     pins["trunk"] = trunk
     pins["switch"] = capacitors(c, switch, x, k, middle, trunk)
+    pins["kick_x"] = pins["switch"]["kick_x"]
     return pins
 
 
@@ -640,6 +647,7 @@ def capacitors(c, switch, x, k, middle, trunk):
                 c.wire("met2", min(x1, tab_x), y, max(x2, tab_x), y)
             elif name == "kick" and k == 1 and side == "p":
                 y = switch.slot[3]
+                kick_x = tab_x
             elif mirror:
                 y = UPPER_VSS_Y
             else:
@@ -649,7 +657,185 @@ def capacitors(c, switch, x, k, middle, trunk):
             c.stack(tab_x, y, "met2", "met3")
             if y == switch.rail:
                 c.via(tab_x, y, "met1")
+    rows["kick_x"] = locals().get("kick_x")
     return rows
+
+
+class Columns:
+    """Vertical met3 lines, one a net, that gather wires beside a block."""
+
+    def __init__(self, canvas, x0, nets, pitch=0.9):
+        self.canvas = canvas
+        self.x = {net: x0 + k * pitch for k, net in enumerate(nets)}
+        self.y = {net: [] for net in nets}
+
+    def tap(self, net, x_from, y, layer):
+        """Run a wire on layer from x_from to the column and drop a via stack."""
+        x = self.x[net]
+        if layer == "met3":
+            self.canvas.wire("met3", x_from, y, x, y)
+        else:
+            width = 0.29 if layer == "met1" else None
+            self.canvas.wire(layer, x_from, y, x, y, width)
+            self.canvas.stack(x, y, layer, "met3")
+        self.y[net].append(y)
+
+    def finish(self):
+        for net, ys in self.y.items():
+            if ys:
+                self.canvas.wire("met3", self.x[net], min(ys), self.x[net], max(ys))
+
+
+def left_block(c, bands, columns):
+    """Control pair and mirrors, coarse decode and kick, left of stage 1."""
+    tail, pair = bands["tail"], bands["pair"]
+    nets = columns.x
+
+    # control tails and the kick sense device on nbias
+    wf, length, count = fingers("ta")
+    assert abs(MOS["ks"][0] / MOS["ks"][2] - wf) < 1e-6 and MOS["ks"][1] == length
+    sequence = ["vss", None, "vss"]
+    for net in ("ctl_sa", "ctl_sb"):
+        sequence += ["nbias", net, "nbias", "vss"] * (count // 2)
+    sequence += ["nbias", "sense"] * MOS["ks"][2] + [None, "sense"]
+    tails = Row(tail, 0.5, length, wf, sequence, ["nbias"], ["ctl_sa", "ctl_sb", "sense"], "vss")
+    for net in ("ctl_sa", "ctl_sb", "sense"):
+        x1, x2, y = tails.track_span(net)
+        columns.tap(net, x2, y, "met2")
+
+    # control pair, islands in ABBA order
+    wf, length, count = fingers("ca")
+    half = count // 2
+    tracks = ["ctl_sa", "ctl_a", "ctl_sb", "ctl_b"]
+    islands = []
+    x = 0.5
+    for index, (source, drain, gate) in enumerate([("ctl_sa", "ctl_a", "vc_p"), ("ctl_sb", "ctl_b", "vc_n"),
+                                                   ("ctl_sb", "ctl_b", "vc_n"), ("ctl_sa", "ctl_a", "vc_p")]):
+        sequence = [source]
+        for finger in range(half):
+            sequence += [gate, drain if finger % 2 == 0 else source]
+        if index == 0:
+            sequence = [source, None] + sequence
+        if index == 3:
+            sequence = sequence + [None, source]
+        row = Row(pair, x, length, wf, sequence, ["vc_p", "vc_n"], tracks, "vss")
+        islands.append(row)
+        x = row.x1 + 0.8
+    for index, net in enumerate(tracks):
+        pair.join_track(index, islands[0].region_x(0), islands[-1].region_x(len(islands[-1].regions) - 1))
+    for index, net in enumerate(("vc_p", "vc_n")):
+        left = min(row.bus_span(net)[0] for row in islands if net in row.bus_x)
+        right = max(row.bus_span(net)[1] for row in islands if net in row.bus_x)
+        pair.join_bus(index, left, right)
+    pair.join_rail(0.5, islands[-1].x1)
+    c.label("met1", "vc_p", islands[0].x0 + 0.8, pair.bus[0])
+    c.label("met1", "vc_n", islands[0].x0 + 0.8, pair.bus[1])
+    x_end = islands[-1].x1 + 0.5
+
+    # control diodes
+    wf, length, _ = fingers("df")
+    diodes = Row(pair, islands[-1].x1 + 0.8, length, wf,
+                 ["g_fast", None, "g_fast", "g_fast", "vss", "g_slow", "g_slow", None, "g_slow"],
+                 ["g_fast", "g_slow"], ["g_fast", None, "g_slow"], "vss")
+    pair.join_rail(islands[-1].x1, diodes.x1)
+    for net in tracks:
+        columns.tap(net, x_end, pair.slot[tracks.index(net)], "met2")
+    for net in ("g_fast", "g_slow"):
+        x1, x2, y = diodes.track_span(net)
+        columns.tap(net, x2, y, "met2")
+        x1, x2, y = diodes.bus_span(net)
+        columns.tap(net, x2, y, "met1")
+
+    # mirrors
+    wf, length, count = fingers("pa")
+    mirror = Band(c, "p", 25.0, wf, 4, 2)
+    sequence = ["vdd", None, "vdd"]
+    for drain, gate in (("ctl_a", "ctl_a"), ("g_fast", "ctl_a"), ("ctl_b", "ctl_b"), ("g_slow", "ctl_b"),
+                        ("g_slow", "ctl_b"), ("ctl_b", "ctl_b"), ("g_fast", "ctl_a"), ("ctl_a", "ctl_a")):
+        sequence += [gate, drain, gate, "vdd"] * (count // 4)
+    sequence += [None, "vdd"]
+    mirrors = Row(mirror, 0.5, length, wf, sequence, ["ctl_a", "ctl_b"], ["ctl_a", "g_fast", "ctl_b", "g_slow"], "vdd")
+    mirror.well(0.2, mirrors.x1 + 0.3)
+    for net in ("ctl_a", "g_fast", "ctl_b", "g_slow"):
+        x1, x2, y = mirrors.track_span(net)
+        columns.tap(net, x2, y, "met2")
+    for net in ("ctl_a", "ctl_b"):
+        x1, x2, y = mirrors.bus_span(net)
+        columns.tap(net, x2, y, "met1")
+    columns.tap("vdd", mirrors.x1, mirror.rail, "met1")
+
+    # coarse decode and kick driver, pfets
+    wf, length, _ = fingers("logp")
+    logic_p = Band(c, "p", 33.0, wf, 5, 3)
+    tracks = ["sel1", "nor_m", "sel2", "sel3", "kick"]
+    buses = ["coarse1", "coarse0", "sense"]
+    rows = []
+    x = 0.5
+    for sequence in (["sel1", "coarse0", "nor_m", "coarse1", "vdd", "coarse1", "sel2"],
+                     ["sel3", "coarse1", "vdd", "coarse0", "sel3"],
+                     ["kick", "sense", "vdd"]):
+        rows.append(Row(logic_p, x, length, wf, sequence, buses, tracks, "vdd"))
+        x = rows[-1].x1 + 0.8
+    logic_p.well(0.2, rows[-1].x1 + 0.3)
+    logic_p.join_rail(0.5, rows[-1].x1)
+    _tap_rows(columns, logic_p, rows, tracks, buses, rows[-1].x1 + 0.3)
+    columns.tap("vdd", rows[-1].x1, logic_p.rail, "met1")
+
+    # kick sense pull-ups
+    wf, length, _ = fingers("logn")
+    pull = Band(c, "p", 38.0, wf, 1, 2)
+    enable = Row(pull, 0.5, length, wf, ["vdd", "en", "sense"], ["en", "vss"], ["sense"], "vdd")
+    wf, length, _ = fingers("kp")
+    weak = Row(pull, enable.x1 + 0.8, length, wf, ["vdd", "vss", "sense"], ["en", "vss"], ["sense"], "vdd")
+    pull.well(0.2, weak.x1 + 0.3)
+    pull.join_rail(0.5, weak.x1)
+    pull.join_track(0, enable.track_span("sense")[0], weak.track_span("sense")[1])
+    columns.tap("sense", weak.x1, pull.slot[0], "met2")
+    columns.tap("vss", weak.bus_span("vss")[1], pull.bus[1], "met1")
+    columns.tap("vdd", weak.x1, pull.rail, "met1")
+    c.label("met1", "en", enable.bus_span("en")[0] + 0.1, pull.bus[0])
+    c.box("met1", enable.bus_span("en")[0], pull.bus[0] - 0.115, enable.bus_span("en")[1] + 0.3, pull.bus[0] + 0.115)
+
+    # coarse decode and kick driver, nfets
+    wf, length, _ = fingers("logn")
+    logic_n = Band(c, "n", 45.0, wf, 5, 3)
+    tracks = ["sel2", "sel1", "nand_m", "sel3", "kick"]
+    rows = []
+    x = 0.5
+    for sequence in (["sel2", "coarse1", "vss", "coarse1", "sel1", "coarse0", "vss", "coarse1", "nand_m",
+                      "coarse0", "sel3"],
+                     ["vss", "sense", "kick"]):
+        rows.append(Row(logic_n, x, length, wf, sequence, buses, tracks, "vss"))
+        x = rows[-1].x1 + 0.8
+    logic_n.join_rail(0.5, rows[-1].x1)
+    _tap_rows(columns, logic_n, rows, tracks, buses, rows[-1].x1 + 0.3)
+    columns.tap("vss", rows[-1].x1, logic_n.rail, "met1")
+
+    # degeneration resistor
+    width, length = RES["deg"]
+    heads = resistor_row(c, 13.0, 19.0, width, [length])
+    for net, (hx, hy) in zip(("ctl_sa", "ctl_sb"), heads[0]):
+        c.stack(hx, hy, "met1", "met2")
+        columns.tap(net, hx, hy, "met2")
+
+
+def _tap_rows(columns, band, rows, tracks, buses, x_end):
+    """Join each track and bus of a band of small rows and take it to its column."""
+    for net in tracks:
+        spans = [row.track_span(net) for row in rows if net in [n for n in row.regions]]
+        if not spans:
+            continue
+        y = spans[0][2]
+        band.join_track(tracks.index(net), min(s[0] for s in spans), max(s[1] for s in spans))
+        if net in columns.x:
+            columns.tap(net, max(s[1] for s in spans), y, "met2")
+    for net in buses:
+        spans = [row.bus_span(net) for row in rows if net in row.bus_x]
+        if not spans:
+            continue
+        y = spans[0][2]
+        band.join_bus(buses.index(net), min(s[0] for s in spans), max(s[1] for s in spans))
+        columns.tap(net, max(s[1] for s in spans), y, "met1")
 
 
 def core(name="vco_core"):
@@ -659,29 +845,56 @@ def core(name="vco_core"):
         "pair": Band(c, "n", PAIR_TOP, 2.5, 4, 2),
         "switch": Band(c, "n", SWITCH_TOP, 1.5, 4, 3),
     }
-    x_first = LEFT
+    tail, pair, switch = bands["tail"], bands["pair"], bands["switch"]
     x_last = LEFT + 3 * SLICE
     stages = [stage(c, bands, LEFT + (k - 1) * SLICE, k) for k in (1, 2, 3)]
+    left = Columns(c, LEFT_COLUMNS, ["coarse1", "coarse0", "en", "ctl_sa", "ctl_sb", "ctl_a", "ctl_b", "sense",
+                                     "kick", "sel1", "sel2", "sel3", "g_fast", "g_slow", "vdd", "vss"])
+    left_block(c, bands, left)
 
-    # rails, buses and lines through the row
-    for band in bands.values():
-        band.join_rail(x_first, x_last)
-    bands["tail"].join_bus(0, x_first, x_last)
-    for index in range(3):
-        bands["switch"].join_bus(index, x_first, x_last)
-    for y in GLOBAL_Y.values():
-        c.wire("met2", x_first, y, x_last, y)
-    c.wire("met2", x_first, UPPER_VSS_Y, x_last, UPPER_VSS_Y)
-    c.wire("met2", x_first, VDD_Y, x_last, VDD_Y)
+    # rails and nbias straight through
+    tail.join_rail(0.5, x_last)
+    pair.join_rail(0.5, x_last)
+    tail.join_bus(0, 0.5, x_last)
+    for band in (tail, pair):
+        left.tap("vss", left.x["vss"], band.rail, "met1")
+    c.label("met1", "nbias", 0.7, tail.bus[0])
+    c.label("met1", "vss", 0.7, tail.rail)
 
-    # ring channel
+    # lines from the left columns through the row
+    for net in ("g_fast", "g_slow"):
+        c.wire("met2", left.x[net], GLOBAL_Y[net], x_last, GLOBAL_Y[net])
+        left.tap(net, left.x[net], GLOBAL_Y[net], "met2")
+    for net in ("sum_x", "sum_y"):
+        c.wire("met2", LEFT, GLOBAL_Y[net], x_last, GLOBAL_Y[net])
+    c.wire("met2", left.x["vdd"], VDD_Y, x_last, VDD_Y)
+    left.tap("vdd", left.x["vdd"], VDD_Y, "met2")
+    c.label("met2", "vdd", left.x["vdd"] + 1.0, VDD_Y)
+    switch.join_rail(left.x["vss"], x_last)
+    left.tap("vss", left.x["vss"], switch.rail, "met1")
+    c.wire("met2", left.x["vss"], UPPER_VSS_Y, x_last, UPPER_VSS_Y)
+    left.tap("vss", left.x["vss"], UPPER_VSS_Y, "met2")
+    for index, net in enumerate(("sel1", "sel2", "sel3")):
+        switch.join_bus(index, left.x[net] - 0.2, x_last)
+        left.tap(net, left.x[net], switch.bus[index], "met1")
+    kick_x = stages[0]["kick_x"]
+    c.wire("met2", left.x["kick"], switch.slot[3], kick_x, switch.slot[3])
+    left.tap("kick", left.x["kick"], switch.slot[3], "met2")
+
+    # ring channel, shields tied to vss at the left
     xs = [x for pins in stages for x in pins["channel_x"]]
     for index, net in enumerate(CHANNEL_ORDER):
-        c.wire("met3", min(xs) - 1.0, channel_y(index), max(xs) + 1.0, channel_y(index))
+        start = left.x["vss"] if net == "vss" else min(xs) - 1.0
+        c.wire("met3", start, channel_y(index), max(xs) + 1.0, channel_y(index))
+        if net == "vss":
+            left.y["vss"].append(channel_y(index))
+
+    left.finish()
     return c, bands, stages
 
 
-LEFT = 30.0
+LEFT = 33.0
+LEFT_COLUMNS = 17.5
 
 
 def main(argv):
