@@ -70,7 +70,6 @@ XS1p2  bot1p2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC1p3  ring1_p  bot1p3   sky130_fd_pr__cap_mim_m3_1 w=3.33 l=3.33  $ codes 0 to 2, even steps
 XS1p3  bot1p3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK1p   ring1_p  kick     sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick
-Cw1p   ring1_p  vss      5f  $ wire estimate
 XC1n   ring1_n  vss      sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9  $ sets code 3 at 1.2 GHz at ss_cold
 XC1n1  ring1_n  bot1n1   sky130_fd_pr__cap_mim_m3_1 w=6.06 l=6.06  $ code 0, sets 1.2 GHz at ff_hot
 XS1n1  bot1n1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
@@ -79,7 +78,6 @@ XS1n2  bot1n2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC1n3  ring1_n  bot1n3   sky130_fd_pr__cap_mim_m3_1 w=3.33 l=3.33  $ codes 0 to 2, even steps
 XS1n3  bot1n3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK1n   ring1_n  vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick dummy
-Cw1n   ring1_n  vss      5f  $ wire estimate
 
 * ------------------------------------------------------------------------------
 * Ring stage 2
@@ -102,7 +100,6 @@ XS2p2  bot2p2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC2p3  ring2_p  bot2p3   sky130_fd_pr__cap_mim_m3_1 w=3.33 l=3.33  $ codes 0 to 2, even steps
 XS2p3  bot2p3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK2p   ring2_p  vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick dummy
-Cw2p   ring2_p  vss      5f  $ wire estimate
 XC2n   ring2_n  vss      sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9  $ sets code 3 at 1.2 GHz at ss_cold
 XC2n1  ring2_n  bot2n1   sky130_fd_pr__cap_mim_m3_1 w=6.06 l=6.06  $ code 0, sets 1.2 GHz at ff_hot
 XS2n1  bot2n1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
@@ -111,7 +108,6 @@ XS2n2  bot2n2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC2n3  ring2_n  bot2n3   sky130_fd_pr__cap_mim_m3_1 w=3.33 l=3.33  $ codes 0 to 2, even steps
 XS2n3  bot2n3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK2n   ring2_n  vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick dummy
-Cw2n   ring2_n  vss      5f  $ wire estimate
 
 * ------------------------------------------------------------------------------
 * Ring stage 3
@@ -134,7 +130,6 @@ XS3p2  bot3p2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC3p3  ring3_p  bot3p3   sky130_fd_pr__cap_mim_m3_1 w=3.33 l=3.33  $ codes 0 to 2, even steps
 XS3p3  bot3p3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK3p   ring3_p  vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick dummy
-Cw3p   ring3_p  vss      5f  $ wire estimate
 XC3n   ring3_n  vss      sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9  $ sets code 3 at 1.2 GHz at ss_cold
 XC3n1  ring3_n  bot3n1   sky130_fd_pr__cap_mim_m3_1 w=6.06 l=6.06  $ code 0, sets 1.2 GHz at ff_hot
 XS3n1  bot3n1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
@@ -143,7 +138,6 @@ XS3n2  bot3n2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC3n3  ring3_n  bot3n3   sky130_fd_pr__cap_mim_m3_1 w=3.33 l=3.33  $ codes 0 to 2, even steps
 XS3n3  bot3n3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK3n   ring3_n  vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick dummy
-Cw3n   ring3_n  vss      5f  $ wire estimate
 
 * ------------------------------------------------------------------------------
 * Drivers
@@ -157,24 +151,18 @@ XR1r   dtop1    drv1_n   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 
 XM1e   drv1_n   ring1_p  dsrc1   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gain about 2
 XM1g   drv1_p   ring1_n  dsrc1   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gain about 2
 XM1v   dsrc1    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=20    l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 200 uA
-Cd1p   drv1_p   vss      3f  $ wire estimate
-Cd1n   drv1_n   vss      3f  $ wire estimate
 XR2d   vdd      dtop2    vss     sky130_fd_pr__res_high_po w=0.69 l=4.19  $ drops 0.5 V at 200 uA
 XR2q   dtop2    drv2_p   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.4 V swing
 XR2r   dtop2    drv2_n   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.4 V swing
 XM2e   drv2_n   ring2_p  dsrc2   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gain about 2
 XM2g   drv2_p   ring2_n  dsrc2   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gain about 2
 XM2v   dsrc2    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=20    l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 200 uA
-Cd2p   drv2_p   vss      3f  $ wire estimate
-Cd2n   drv2_n   vss      3f  $ wire estimate
 XR3d   vdd      dtop3    vss     sky130_fd_pr__res_high_po w=0.69 l=4.19  $ drops 0.5 V at 200 uA
 XR3q   dtop3    drv3_p   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.4 V swing
 XR3r   dtop3    drv3_n   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.4 V swing
 XM3e   drv3_n   ring3_p  dsrc3   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gain about 2
 XM3g   drv3_p   ring3_n  dsrc3   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gain about 2
 XM3v   dsrc3    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=20    l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 200 uA
-Cd3p   drv3_p   vss      3f  $ wire estimate
-Cd3n   drv3_n   vss      3f  $ wire estimate
 
 * ------------------------------------------------------------------------------
 * Edge combining
@@ -198,32 +186,5 @@ XMgx   out_p    cg_x     sum_x   vss  sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=
 XMgy   out_n    cg_y     sum_y   vss  sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ carries 250 to 500 uA
 XRop   vdd      out_p    vss     sky130_fd_pr__res_high_po w=1.41 l=4.0  $ 1.2k, I*R = 0.3 V
 XRon   vdd      out_n    vss     sky130_fd_pr__res_high_po w=1.41 l=4.0  $ 1.2k, I*R = 0.3 V
-Cwx    sum_x    vss      5f  $ wire estimate
-Cwy    sum_y    vss      5f  $ wire estimate
-Cwop   out_p    vss      5f  $ wire estimate
-Cwon   out_n    vss      5f  $ wire estimate
 
-* ------------------------------------------------------------------------------
-* Control and code wiring
-* ------------------------------------------------------------------------------
-* Floorplan sketch: the three stages sit in a row at a 50 um pitch (each ring
-* node's MIM segments side by side), with the control pair, its mirrors, the
-* decode and the kick at the input end. g_fast, g_slow and the selects run the
-* whole 180 um row, the control pair's nodes stay within 20 um and the
-* common-gate gate lines run 20 um to the output end. Metal 1 and 2 with vias
-* are taken at 0.1 fF/um.
-Cwgf   g_fast   vss      18f  $ wire estimate
-Cwgs   g_slow   vss      18f  $ wire estimate
-Cwca   ctl_a    vss      2f   $ wire estimate
-Cwcb   ctl_b    vss      2f   $ wire estimate
-Cwsa   ctl_sa   vss      1.5f $ wire estimate
-Cwsb   ctl_sb   vss      1.5f $ wire estimate
-Cwvp   vc_p     vss      2f   $ wire estimate
-Cwvn   vc_n     vss      2f   $ wire estimate
-Cwcx   cg_x     vss      2f   $ wire estimate
-Cwcy   cg_y     vss      2f   $ wire estimate
-Cws1   sel1     vss      18f  $ wire estimate
-Cws2   sel2     vss      18f  $ wire estimate
-Cws3   sel3     vss      18f  $ wire estimate
-Cwk    kick     vss      2f   $ wire estimate
 .ends vco_core

@@ -363,7 +363,8 @@ def resistor_row(canvas, x0, y0, width, lengths, pitch=None, align_top=False):
     x1 = x0 + (len(lengths) - 1) * pitch + width
     low = min(y0 + (tallest - length if align_top else 0.0) for length in lengths)
     high = max(y0 + (tallest - length if align_top else 0.0) + length for length in lengths)
-    c.box("rpm", x0 + width / 2 - 0.7, low - 2.5, x1 - width / 2 + 0.7, high + 2.5)
+    margin = max(0.355, (1.4 - width) / 2)
+    c.box("rpm", x0 - margin, low - 2.5, x1 + margin, high + 2.5)
     c.box("psdm", x0 - 0.11, low - 2.41, x1 + 0.11, high + 2.41)
     c.box("npc", x0 - 0.095, low - 2.395, x1 + 0.095, high + 2.395)
     return heads
@@ -432,6 +433,12 @@ def fingers(name):
     return width / count, length, count
 
 
+def reach(c, row, net, x):
+    """Extend a row's track along its slot to x."""
+    x1, x2, y = row.track_span(net)
+    c.wire("met2", min(x1, x), y, max(x2, x), y)
+
+
 def stage(c, bands, x, k):
     """One ring stage with its driver and steering pair, origin x."""
     prev = 3 if k == 1 else k - 1
@@ -472,8 +479,8 @@ def stage(c, bands, x, k):
 
     # joins along the pair band
     pair.join_track(0, inputs.track_span(src)[1], fine.track_span(src)[0])
-    pair.join_track(1, inputs.track_span(ring_p)[0], middle - 1.69)
-    pair.join_track(2, inputs.track_span(ring_n)[0], middle + 1.69)
+    pair.join_track(1, inputs.track_span(ring_p)[0], max(middle - 1.69, latch.track_span(ring_p)[1]))
+    pair.join_track(2, inputs.track_span(ring_n)[0], max(middle + 1.69, latch.track_span(ring_n)[1]))
     pair.join_track(3, fine.track_span(cc)[0], latch.track_span(cc)[1])
     for net in (ring_p, ring_n):
         index = latch.bus_index[net]
@@ -484,6 +491,7 @@ def stage(c, bands, x, k):
     for net, xs in ((src, inputs.x0 + 2.0), (dsrc, driver.x0 + 1.0), (st, steer.x0 + 4.0)):
         low = tail.slot[tails.track_index[net]]
         high = pair.slot[0]
+        reach(c, tails, net, xs)
         c.stack(xs, low, "met2", "met3")
         c.stack(xs, high, "met2", "met3")
         c.wire("met3", xs, low, xs, high)
@@ -492,6 +500,7 @@ def stage(c, bands, x, k):
     # steering drains down to the summing lines
     for net, xs in (("sum_x", steer.x1 - 3.2), ("sum_y", steer.x1 - 1.6)):
         slot = pair.slot[steer.track_index[net]]
+        reach(c, steer, net, xs)
         c.stack(xs, slot, "met2", "met3")
         c.stack(xs, GLOBAL_Y[net], "met2", "met3")
         c.wire("met3", xs, slot, xs, GLOBAL_Y[net])
@@ -560,7 +569,7 @@ def stage(c, bands, x, k):
     centre = steer.x0 - 0.3
     x0 = centre - 2 * pitch - width / 2
     dheads = resistor_row(c, x0, LOAD_Y, width, [load, load, common, load, load], pitch, align_top=True)
-    c.wire("met1", dheads[1][1][0], top_y, dheads[3][1][0], top_y, 0.37)
+    c.wire("met1", dheads[1][1][0], dheads[1][1][1], dheads[3][1][0], dheads[3][1][1], 0.37)
     for index in (0, 4):
         (bx, by), (tx, ty) = dheads[index]
         c.wire("met1", bx, by, tx, ty, 0.37)
@@ -728,23 +737,12 @@ def left_block(c, bands, columns):
         right = max(row.bus_span(net)[1] for row in islands if net in row.bus_x)
         pair.join_bus(index, left, right)
     pair.join_rail(0.5, islands[-1].x1)
-    c.label("met1", "vc_p", islands[0].x0 + 0.8, pair.bus[0])
-    c.label("met1", "vc_n", islands[0].x0 + 0.8, pair.bus[1])
+    c.label("met1", "vc_p", islands[0].bus_span("vc_p")[0] + 0.1, pair.bus[0])
+    c.label("met1", "vc_n", islands[1].bus_span("vc_n")[0] + 0.1, pair.bus[1])
     x_end = islands[-1].x1 + 0.5
 
-    # control diodes
-    wf, length, _ = fingers("df")
-    diodes = Row(pair, islands[-1].x1 + 0.8, length, wf,
-                 ["g_fast", None, "g_fast", "g_fast", "vss", "g_slow", "g_slow", None, "g_slow"],
-                 ["g_fast", "g_slow"], ["g_fast", None, "g_slow"], "vss")
-    pair.join_rail(islands[-1].x1, diodes.x1)
     for net in tracks:
-        columns.tap(net, x_end, pair.slot[tracks.index(net)], "met2")
-    for net in ("g_fast", "g_slow"):
-        x1, x2, y = diodes.track_span(net)
-        columns.tap(net, x2, y, "met2")
-        x1, x2, y = diodes.bus_span(net)
-        columns.tap(net, x2, y, "met1")
+        columns.tap(net, islands[0].region_x(0), pair.slot[tracks.index(net)], "met2")
 
     # mirrors
     wf, length, count = fingers("pa")
@@ -798,8 +796,10 @@ def left_block(c, bands, columns):
 
     # coarse decode and kick driver, nfets
     wf, length, _ = fingers("logn")
-    logic_n = Band(c, "n", 45.0, wf, 5, 3)
-    tracks = ["sel2", "sel1", "nand_m", "sel3", "kick"]
+    diode_wf, diode_length, _ = fingers("df")
+    logic_n = Band(c, "n", 46.5, max(wf, diode_wf), 7, 5)
+    tracks = ["sel2", "sel1", "nand_m", "sel3", "kick", "g_fast", "g_slow"]
+    buses = ["coarse1", "coarse0", "sense", "g_fast", "g_slow"]
     rows = []
     x = 0.5
     for sequence in (["sel2", "coarse1", "vss", "coarse1", "sel1", "coarse0", "vss", "coarse1", "nand_m",
@@ -807,16 +807,110 @@ def left_block(c, bands, columns):
                      ["vss", "sense", "kick"]):
         rows.append(Row(logic_n, x, length, wf, sequence, buses, tracks, "vss"))
         x = rows[-1].x1 + 0.8
+
+    # control diodes
+    rows.append(Row(logic_n, x, diode_length, diode_wf,
+                    ["g_fast", None, "g_fast", "g_fast", "vss", "g_slow", "g_slow", None, "g_slow"],
+                    buses, tracks, "vss"))
     logic_n.join_rail(0.5, rows[-1].x1)
+    c.label("met1", "coarse1", rows[0].bus_span("coarse1")[0] + 0.1, logic_n.bus[0])
+    c.label("met1", "coarse0", rows[0].bus_span("coarse0")[0] + 0.1, logic_n.bus[1])
     _tap_rows(columns, logic_n, rows, tracks, buses, rows[-1].x1 + 0.3)
     columns.tap("vss", rows[-1].x1, logic_n.rail, "met1")
 
     # degeneration resistor
     width, length = RES["deg"]
-    heads = resistor_row(c, 13.0, 19.0, width, [length])
+    heads = resistor_row(c, 13.0, 18.7, width, [length])
     for net, (hx, hy) in zip(("ctl_sa", "ctl_sb"), heads[0]):
         c.stack(hx, hy, "met1", "met2")
         columns.tap(net, hx, hy, "met2")
+
+
+def right_block(c, bands, columns, x0):
+    """Common-gate pair, its gate bias and the output loads."""
+    tail, pair = bands["tail"], bands["pair"]
+
+    # gate bias sink on nbias
+    wf, length, count = fingers("bias")
+    sequence = ["vss", None, "vss"] + ["nbias", "cg_bias", "nbias", "vss"] * (count // 2) + [None, "vss"]
+    sink = Row(tail, x0, length, wf, sequence, ["nbias"], ["cg_bias"], "vss")
+    x1, x2, y = sink.track_span("cg_bias")
+    columns.tap("cg_bias", x1, y, "met2")
+
+    # common-gate pair, islands in ABBA order
+    wf, length, count = fingers("cg")
+    half = count // 2
+    tracks = ["sum_x", "out_p", "sum_y", "out_n"]
+    islands = []
+    x = x0
+    for index, (source, drain, gate) in enumerate([("sum_x", "out_p", "cg_x"), ("sum_y", "out_n", "cg_y"),
+                                                   ("sum_y", "out_n", "cg_y"), ("sum_x", "out_p", "cg_x")]):
+        sequence = [source]
+        for finger in range(half):
+            sequence += [gate, drain if finger % 2 == 0 else source]
+        if index == 0:
+            sequence = [source, None] + sequence
+        if index == 3:
+            sequence = sequence + [None, source]
+        row = Row(pair, x, length, wf, sequence, ["cg_x", "cg_y"], tracks, "vss")
+        islands.append(row)
+        x = row.x1 + 0.8
+    for index, net in enumerate(tracks):
+        right = islands[-1].region_x(len(islands[-1].regions) - 1)
+        pair.join_track(index, islands[0].region_x(0), right)
+        columns.tap(net, islands[0].region_x(0), pair.slot[index], "met2")
+    for index, net in enumerate(("cg_x", "cg_y")):
+        left = min(row.bus_span(net)[0] for row in islands if net in row.bus_x)
+        right = max(row.bus_span(net)[1] for row in islands if net in row.bus_x)
+        pair.join_bus(index, left, right)
+        columns.tap(net, left, pair.bus[index], "met1")
+    x_end = islands[-1].x1
+
+    # output loads and gate resistors, dummies on vdd
+    width, length = RES["out"]
+    heads = resistor_row(c, x0 + 0.5, 20.0, width, [length] * 4, width + 1.0)
+    for net, (bottom, top) in zip(("vdd", "out_p", "out_n", "vdd"), heads):
+        if net == "vdd":
+            c.wire("met1", bottom[0], bottom[1], top[0], top[1], 0.37)
+        else:
+            c.stack(bottom[0], bottom[1], "met1", "met2")
+            drop = 0.8 if net == "out_n" else 0.0
+            c.wire("met2", bottom[0], bottom[1], bottom[0], bottom[1] - drop)
+            columns.tap(net, bottom[0], bottom[1] - drop, "met2")
+        c.stack(top[0], top[1], "met1", "met2")
+        c.wire("met2", top[0], top[1], top[0], top[1] + 0.6)
+    c.wire("met2", heads[0][1][0], heads[0][1][1] + 0.6, heads[-1][1][0], heads[-1][1][1] + 0.6)
+    columns.tap("vdd", heads[0][1][0], heads[0][1][1] + 0.6, "met2")
+
+    width, length = RES["cgg"]
+    gates = resistor_row(c, x0 + 0.5, 32.0, width, [length] * 4, width + 1.0)
+    for net, (bottom, top) in zip(("vdd", "cg_x", "cg_y", "vdd"), gates):
+        if net == "vdd":
+            c.wire("met1", bottom[0], bottom[1], top[0], top[1], 0.37)
+            c.stack(top[0], top[1], "met1", "met2")
+        else:
+            c.stack(bottom[0], bottom[1], "met1", "met2")
+            c.stack(top[0], top[1], "met1", "met2")
+    c.wire("met2", gates[0][1][0], gates[0][1][1] + 0.6, gates[-1][1][0], gates[-1][1][1] + 0.6)
+    for index in (0, 3):
+        c.wire("met2", gates[index][1][0], gates[index][1][1], gates[index][1][0], gates[index][1][1] + 0.6)
+    columns.tap("vdd", gates[0][1][0], gates[0][1][1] + 0.6, "met2")
+    c.wire("met2", gates[1][1][0], gates[1][1][1] - 0.5, gates[2][1][0], gates[2][1][1] - 0.5)
+    for index in (1, 2):
+        c.wire("met2", gates[index][1][0], gates[index][1][1], gates[index][1][0], gates[index][1][1] - 0.5)
+    columns.tap("cg_bias", gates[1][1][0], gates[1][1][1] - 0.5, "met2")
+    columns.tap("cg_x", gates[1][0][0], gates[1][0][1], "met2")
+    c.wire("met2", gates[2][0][0], gates[2][0][1], gates[2][0][0], gates[2][0][1] - 0.7)
+    columns.tap("cg_y", gates[2][0][0], gates[2][0][1] - 0.7, "met2")
+
+    width, length = RES["cgb"]
+    bias = resistor_row(c, x0 + 0.5, 45.0, width, [length])
+    (bx, by), (tx, ty) = bias[0]
+    c.stack(bx, by, "met1", "met2")
+    columns.tap("cg_bias", bx, by, "met2")
+    c.stack(tx, ty, "met1", "met2")
+    columns.tap("vdd", tx, ty, "met2")
+    return max(x_end, heads[-1][0][0] + 1.0)
 
 
 def _tap_rows(columns, band, rows, tracks, buses, x_end):
@@ -889,7 +983,22 @@ def core(name="vco_core"):
         if net == "vss":
             left.y["vss"].append(channel_y(index))
 
+    # right end
+    right = Columns(c, x_last + 0.6, ["vss", "vdd", "sum_x", "sum_y", "cg_bias", "cg_x", "cg_y", "out_p", "out_n"])
+    x_end = right_block(c, bands, right, x_last + 9.5)
+    tail.join_rail(x_last, x_end)
+    pair.join_rail(x_last, x_end)
+    tail.join_bus(0, x_last, x_end - 1.0)
+    for band in (tail, pair):
+        right.tap("vss", right.x["vss"], band.rail, "met1")
+    for net in ("sum_x", "sum_y"):
+        right.tap(net, x_last, GLOBAL_Y[net], "met2")
+    right.tap("vdd", x_last, VDD_Y, "met2")
+    for net in ("out_p", "out_n"):
+        c.label("met3", net, right.x[net], pair.slot[0])
+
     left.finish()
+    right.finish()
     return c, bands, stages
 
 
