@@ -396,18 +396,19 @@ def mim(canvas, x, y, side):
 SLICE = 37.0
 TAIL_TOP = 4.65
 PAIR_TOP = 14.25
-SWITCH_TOP = 49.15
 GLOBAL_Y = {"g_fast": 6.6, "g_slow": 7.2, "sum_x": 7.8, "sum_y": 8.4}
 CHANNEL_Y = 16.8
-CHANNEL_PITCH = 1.0
+CHANNEL_PITCH = 2.0
 CHANNEL_ORDER = ["vss", "ring1_p", "ring1_n", "ring2_p", "ring2_n", "ring3_p", "ring3_n", "vss"]
-VDD_Y = 24.8
-LOAD_Y = 28.0
-JOG_Y = 34.4
-CAP_Y = 35.8
-UPPER_VSS_Y = 51.6
-CAP_TOP_Y = 60.2
-STUB_Y = 24.3
+CHANNEL_TOP = CHANNEL_Y + (len(CHANNEL_ORDER) - 1) * CHANNEL_PITCH
+STUB_Y = CHANNEL_TOP + 0.5
+VDD_Y = CHANNEL_TOP + 1.0
+LOAD_Y = VDD_Y + 3.2
+JOG_Y = LOAD_Y + 6.4
+CAP_Y = JOG_Y + 4.0
+SWITCH_TOP = CAP_Y + 13.35
+UPPER_VSS_Y = CAP_Y + 15.8
+CAP_TOP_Y = CAP_Y + 24.4
 CAP_SHIFT = 1.0
 TRUNK = 16.9
 
@@ -461,7 +462,7 @@ def stage(c, bands, x, k):
     # pairs
     wf, length, count = fingers("in")
     inputs = Row(pair, x + 0.5, length, wf, pair_sequence(src, ring_p, ring_n, in_p, in_n, count),
-                 [in_p, in_n], [src, ring_p, ring_n], "vss")
+                 [in_n, in_p], [src, ring_p, ring_n], "vss")
     wf, length, _ = fingers("fine")
     fine = Row(pair, inputs.x1 + 0.8, length, wf, [src, None, src, "g_fast", "vss", "g_slow", cc, None, cc],
                ["g_fast", "g_slow"], [src, None, None, cc], "vss")
@@ -585,12 +586,16 @@ def stage(c, bands, x, k):
         c.path("met4", [(xs, slot), (xs, VDD_Y + 0.8), (hx, VDD_Y + 0.8), (hx, hy)])
         c.stack(hx, hy, "met1", "met4")
 
-    # ring outputs up to their capacitors
+    # ring outputs up to their capacitors; each output also runs a dangling
+    # copy of the other's jog above the upper row, so the two are alike
+    # when turned about the centre of the capacitor block
     trunk = {ring_p: middle - TRUNK, ring_n: middle + TRUNK}
-    for net in (ring_p, ring_n):
+    mirror_y = CAP_Y + CAP_TOP_Y - JOG_Y
+    for net, other in ((ring_p, ring_n), (ring_n, ring_p)):
         pins[net] = trunk[net]
         slot = pair.slot[latch.track_index[net]]
-        c.path("met4", [(out_x[net], slot), (out_x[net], JOG_Y), (trunk[net], JOG_Y), (trunk[net], CAP_TOP_Y)])
+        c.path("met4", [(out_x[net], slot), (out_x[net], JOG_Y), (trunk[net], JOG_Y), (trunk[net], mirror_y),
+                        (2 * middle - out_x[other], mirror_y)])
     pins["trunk"] = trunk
     pins["switch"] = capacitors(c, switch, x, k, middle, trunk)
     pins["kick_x"] = pins["switch"]["kick_x"]
@@ -1002,7 +1007,7 @@ def core(name="vco_core"):
     return c, bands, stages
 
 
-LEFT = 33.0
+LEFT = 36.0
 LEFT_COLUMNS = 17.5
 
 
