@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds unit signoff test wake sim pending clean
+.PHONY: all rtl gds plot unit signoff test wake sim pending clean
 
 all: rtl gds
 
@@ -25,6 +25,10 @@ gds: build/gds/vco_core.gds
 build/gds/vco_core.gds: layout/vco_core.py
 	mkdir -p $(@D)
 	$(PYTHON) layout/vco_core.py $@
+
+# The committed picture of the core, remade by hand after a layout change.
+plot: build/gds/vco_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/vco_core_layout.png -r layout/plot_vco_core.py
 
 # ==============================================================================
 # Tests and sign-off

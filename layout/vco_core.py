@@ -116,7 +116,7 @@ class Canvas:
         self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
 
     # vias ------------------------------------------------------------------
-    def via(self, x, y, lower, upper=None):
+    def via(self, x, y, lower):
         """Cut and landing pads from one metal to the next."""
         if lower == "li":
             self.square("mcon", x, y, 0.17)
@@ -174,8 +174,6 @@ class Band:
         self.bus = [self.pad_top + 0.35 + k * TRACK for k in range(buses)]
         self.slot = [top - tallest - 0.45 - k * TRACK for k in range(slots)]
         self.rail = self.slot[-1] - TRACK - 0.2 if slots else top - tallest - 0.65
-        self.upper = self.bus[-1] + 0.2 if buses else self.pad_top
-        self.rows = []
 
     def well(self, x1, x2):
         """n-well over the rows and the tap rail of a pfet band."""
@@ -213,7 +211,6 @@ class Row:
         self.x1 = x0 + len(self.gates) * self.pitch + REGION
         self.bus_x = {}
         self.draw()
-        band.rows.append(self)
 
     def region_x(self, index):
         return self.x0 + index * self.pitch + REGION / 2
@@ -309,28 +306,6 @@ class Row:
         return min(xs), max(xs), self.band.slot[self.track_index[net]]
 
 
-def pair_sequence(source, drain_a, drain_b, gate_a, gate_b, fingers):
-    """Interdigitated pair on a common source with end dummies, ABBA order."""
-    sequence = [source, None, source]
-    order = []
-    for k in range(fingers // 2):
-        order += [(drain_a, gate_a), (drain_b, gate_b)] if k % 2 == 0 else [(drain_b, gate_b), (drain_a, gate_a)]
-    for drain, gate in order:
-        sequence += [gate, drain, gate, source]
-    return sequence + [None, source]
-
-
-def single_sequence(source, drain, gate, fingers, dummies=False):
-    sequence = [source, None, source] if dummies else [source]
-    for k in range(fingers):
-        sequence += [gate, drain if k % 2 == 0 else source]
-    if fingers % 2:
-        sequence += [None, drain] if dummies else []
-    else:
-        sequence += [None, source] if dummies else []
-    return sequence
-
-
 # ==============================================================================
 # Resistors and capacitors
 # ==============================================================================
@@ -393,24 +368,43 @@ def mim(canvas, x, y, side):
 # ==============================================================================
 # Heights of the bands, from the bottom rail up. Every stage uses the same
 # heights, so rails, buses and global lines run straight through the row.
+def finger_width(name):
+    width, _, count = MOS[name]
+    return width / count
+
+
+def band_top(rail, tallest, slots):
+    return rail + 0.65 + slots * TRACK + tallest
+
+
+TAIL_W = max(finger_width(name) for name in ("tail", "dtl", "stl", "ta", "ks", "bias"))
+PAIR_W = max(finger_width(name) for name in ("in", "fine", "cc", "drv", "st", "ca", "cg"))
+SWITCH_W = finger_width("sw1")
+TALLEST_CAP = max(CAP.values())
+
 SLICE = 37.0
-TAIL_TOP = 4.65
-PAIR_TOP = 14.25
-GLOBAL_Y = {"g_fast": 6.6, "g_slow": 7.2, "sum_x": 7.8, "sum_y": 8.4}
-CHANNEL_Y = 16.8
+TAIL_TOP = band_top(0.0, TAIL_W, 3)
+GLOBAL_Y = {net: TAIL_TOP + 1.95 + k * 0.6 for k, net in enumerate(("g_fast", "g_slow", "sum_x", "sum_y"))}
+PAIR_TOP = band_top(GLOBAL_Y["sum_y"] + 0.7, PAIR_W, 4)
+CHANNEL_Y = PAIR_TOP + 2.55
 CHANNEL_PITCH = 2.0
 CHANNEL_ORDER = ["vss", "ring1_p", "ring1_n", "ring2_p", "ring2_n", "ring3_p", "ring3_n", "vss"]
 CHANNEL_TOP = CHANNEL_Y + (len(CHANNEL_ORDER) - 1) * CHANNEL_PITCH
 STUB_Y = CHANNEL_TOP + 0.5
 VDD_Y = CHANNEL_TOP + 1.0
 LOAD_Y = VDD_Y + 3.2
-JOG_Y = LOAD_Y + 6.4
+JOG_Y = LOAD_Y + max(RES["dc"][1], RES["rl"][1]) + 2.2
 CAP_Y = JOG_Y + 4.0
-SWITCH_TOP = CAP_Y + 13.35
-UPPER_VSS_Y = CAP_Y + 15.8
-CAP_TOP_Y = CAP_Y + 24.4
+SWITCH_TOP = band_top(CAP_Y + TALLEST_CAP + 1.3, SWITCH_W, 4)
+UPPER_VSS_Y = SWITCH_TOP + 2.45
+CAP_TOP_Y = UPPER_VSS_Y + 0.7 + TALLEST_CAP
 CAP_SHIFT = 1.0
-TRUNK = 16.9
+CAP_ORDER = ["fix", "c1", "c2", "c3", "kick"]
+CAP_SPAN = sum(CAP[name] + 0.6 for name in CAP_ORDER) + 1.2 * (len(CAP_ORDER) - 1)
+TRUNK = CAP_SPAN / 2 + CAP_SHIFT + 0.61
+assert SLICE - 2 * TRUNK >= 3.0, "the capacitor rows no longer fit the stage pitch"
+LEFT = 36.0
+LEFT_COLUMNS = 17.5
 
 
 def channel_y(net_index):
@@ -429,8 +423,10 @@ def pair_sequence(source, drain_a, drain_b, gate_a, gate_b, fingers):
     return sequence + [None, source]
 
 
-def fingers(name):
+def fingers(name, multiple=1, single=False):
+    """Finger width, length and count of a table entry, checked against the drawing."""
     width, length, count = MOS[name]
+    assert count % multiple == 0 and (count == 1 or not single), f"{name}: fingers do not suit its row"
     return width / count, length, count
 
 
@@ -451,7 +447,7 @@ def stage(c, bands, x, k):
     pins = {}
 
     # tails on nbias
-    wf, length, _ = fingers("tail")
+    wf, length, _ = fingers("tail", 2)
     sequence = ["vss", None, "vss"]
     for net, name in ((src, "tail"), (dsrc, "dtl"), (st, "stl")):
         assert abs(MOS[name][0] / MOS[name][2] - wf) < 1e-6 and MOS[name][2] % 2 == 0
@@ -460,23 +456,22 @@ def stage(c, bands, x, k):
     tails = Row(tail, x + 0.5, length, wf, sequence, ["nbias"], [src, dsrc, st], "vss")
 
     # pairs
-    wf, length, count = fingers("in")
+    wf, length, count = fingers("in", 2)
     inputs = Row(pair, x + 0.5, length, wf, pair_sequence(src, ring_p, ring_n, in_p, in_n, count),
                  [in_n, in_p], [src, ring_p, ring_n], "vss")
-    wf, length, _ = fingers("fine")
+    wf, length, _ = fingers("fine", single=True)
     fine = Row(pair, inputs.x1 + 0.8, length, wf, [src, None, src, "g_fast", "vss", "g_slow", cc, None, cc],
                ["g_fast", "g_slow"], [src, None, None, cc], "vss")
-    wf, length, count = fingers("cc")
+    wf, length, count = fingers("cc", 2)
     latch = Row(pair, fine.x1 + 0.8, length, wf, pair_sequence(cc, ring_n, ring_p, ring_p, ring_n, count),
                 [ring_p, ring_n], [None, ring_p, ring_n, cc], "vss")
-    wf, length, count = fingers("drv")
+    wf, length, count = fingers("drv", 2)
     driver = Row(pair, latch.x1 + 0.8, length, wf, pair_sequence(dsrc, drv_n, drv_p, ring_p, ring_n, count),
                  [ring_p, ring_n], [dsrc, drv_p, drv_n], "vss")
-    wf, length, count = fingers("st")
+    wf, length, count = fingers("st", 2)
     steer = Row(pair, driver.x1 + 2.0, length, wf, pair_sequence(st, "sum_x", "sum_y", drv_p, drv_n, count),
                 [drv_p, drv_n], [st, "sum_x", "sum_y"], "vss")
     middle = (latch.x0 + latch.x1) / 2
-    pins["middle"] = middle
 
     # joins along the pair band
     pair.join_track(0, inputs.track_span(src)[1], fine.track_span(src)[0])
@@ -592,26 +587,24 @@ def stage(c, bands, x, k):
     trunk = {ring_p: middle - TRUNK, ring_n: middle + TRUNK}
     mirror_y = CAP_Y + CAP_TOP_Y - JOG_Y
     for net, other in ((ring_p, ring_n), (ring_n, ring_p)):
-        pins[net] = trunk[net]
         slot = pair.slot[latch.track_index[net]]
         c.path("met4", [(out_x[net], slot), (out_x[net], JOG_Y), (trunk[net], JOG_Y), (trunk[net], mirror_y),
                         (2 * middle - out_x[other], mirror_y)])
     pins["trunk"] = trunk
-    pins["switch"] = capacitors(c, switch, x, k, middle, trunk)
-    pins["kick_x"] = pins["switch"]["kick_x"]
+    switches = capacitors(c, switch, k, middle, trunk)
+    pins["kick_x"] = switches.get("kick_x")
     return pins
 
 
-def capacitors(c, switch, x, k, middle, trunk):
+def capacitors(c, switch, k, middle, trunk):
     """Coarse and fixed capacitors of both outputs, and their switches.
 
     The n side is the p side turned about the centre of the switch band, so
     both outputs see the same plates, bars and tabs.
     """
-    order = ["fix", "c1", "c2", "c3", "kick"]
+    order = CAP_ORDER
     plates = [CAP[name] + 0.6 for name in order]
-    span = sum(plates) + 1.2 * (len(order) - 1)
-    lefts, position = [], middle - span / 2 + CAP_SHIFT
+    lefts, position = [], middle - CAP_SPAN / 2 + CAP_SHIFT
     for plate in plates:
         lefts.append(position)
         position += plate + 1.2
@@ -661,7 +654,7 @@ def capacitors(c, switch, x, k, middle, trunk):
                 c.wire("met2", min(x1, tab_x), y, max(x2, tab_x), y)
             elif name == "kick" and k == 1 and side == "p":
                 y = switch.slot[3]
-                kick_x = tab_x
+                rows["kick_x"] = tab_x
             elif mirror:
                 y = UPPER_VSS_Y
             else:
@@ -671,7 +664,6 @@ def capacitors(c, switch, x, k, middle, trunk):
             c.stack(tab_x, y, "met2", "met3")
             if y == switch.rail:
                 c.via(tab_x, y, "met1")
-    rows["kick_x"] = locals().get("kick_x")
     return rows
 
 
@@ -703,11 +695,10 @@ class Columns:
 def left_block(c, bands, columns):
     """Control pair and mirrors, coarse decode and kick, left of stage 1."""
     tail, pair = bands["tail"], bands["pair"]
-    nets = columns.x
 
     # control tails and the kick sense device on nbias
-    wf, length, count = fingers("ta")
-    assert abs(MOS["ks"][0] / MOS["ks"][2] - wf) < 1e-6 and MOS["ks"][1] == length
+    wf, length, count = fingers("ta", 2)
+    assert abs(fingers("ks", single=True)[0] - wf) < 1e-6 and MOS["ks"][1] == length
     sequence = ["vss", None, "vss"]
     for net in ("ctl_sa", "ctl_sb"):
         sequence += ["nbias", net, "nbias", "vss"] * (count // 2)
@@ -718,7 +709,7 @@ def left_block(c, bands, columns):
         columns.tap(net, x2, y, "met2")
 
     # control pair, islands in ABBA order
-    wf, length, count = fingers("ca")
+    wf, length, count = fingers("ca", 2)
     half = count // 2
     tracks = ["ctl_sa", "ctl_a", "ctl_sb", "ctl_b"]
     islands = []
@@ -750,7 +741,7 @@ def left_block(c, bands, columns):
         columns.tap(net, islands[0].region_x(0), pair.slot[tracks.index(net)], "met2")
 
     # mirrors
-    wf, length, count = fingers("pa")
+    wf, length, count = fingers("pa", 4)
     mirror = Band(c, "p", 25.0, wf, 4, 2)
     sequence = ["vdd", None, "vdd"]
     for drain, gate in (("ctl_a", "ctl_a"), ("g_fast", "ctl_a"), ("ctl_b", "ctl_b"), ("g_slow", "ctl_b"),
@@ -768,7 +759,7 @@ def left_block(c, bands, columns):
     columns.tap("vdd", mirrors.x1, mirror.rail, "met1")
 
     # coarse decode and kick driver, pfets
-    wf, length, _ = fingers("logp")
+    wf, length, _ = fingers("logp", single=True)
     logic_p = Band(c, "p", 33.0, wf, 5, 3)
     tracks = ["sel1", "nor_m", "sel2", "sel3", "kick"]
     buses = ["coarse1", "coarse0", "sense"]
@@ -785,10 +776,10 @@ def left_block(c, bands, columns):
     columns.tap("vdd", rows[-1].x1, logic_p.rail, "met1")
 
     # kick sense pull-ups
-    wf, length, _ = fingers("logn")
+    wf, length, _ = fingers("logn", single=True)
     pull = Band(c, "p", 38.0, wf, 1, 2)
     enable = Row(pull, 0.5, length, wf, ["vdd", "en", "sense"], ["en", "vss"], ["sense"], "vdd")
-    wf, length, _ = fingers("kp")
+    wf, length, _ = fingers("kp", single=True)
     weak = Row(pull, enable.x1 + 0.8, length, wf, ["vdd", "vss", "sense"], ["en", "vss"], ["sense"], "vdd")
     pull.well(0.2, weak.x1 + 0.3)
     pull.join_rail(0.5, weak.x1)
@@ -800,8 +791,8 @@ def left_block(c, bands, columns):
     c.box("met1", enable.bus_span("en")[0], pull.bus[0] - 0.115, enable.bus_span("en")[1] + 0.3, pull.bus[0] + 0.115)
 
     # coarse decode and kick driver, nfets
-    wf, length, _ = fingers("logn")
-    diode_wf, diode_length, _ = fingers("df")
+    wf, length, _ = fingers("logn", single=True)
+    diode_wf, diode_length, _ = fingers("df", single=True)
     logic_n = Band(c, "n", 46.5, max(wf, diode_wf), 7, 5)
     tracks = ["sel2", "sel1", "nand_m", "sel3", "kick", "g_fast", "g_slow"]
     buses = ["coarse1", "coarse0", "sense", "g_fast", "g_slow"]
@@ -836,14 +827,14 @@ def right_block(c, bands, columns, x0):
     tail, pair = bands["tail"], bands["pair"]
 
     # gate bias sink on nbias
-    wf, length, count = fingers("bias")
+    wf, length, count = fingers("bias", 2)
     sequence = ["vss", None, "vss"] + ["nbias", "cg_bias", "nbias", "vss"] * (count // 2) + [None, "vss"]
     sink = Row(tail, x0, length, wf, sequence, ["nbias"], ["cg_bias"], "vss")
     x1, x2, y = sink.track_span("cg_bias")
     columns.tap("cg_bias", x1, y, "met2")
 
     # common-gate pair, islands in ABBA order
-    wf, length, count = fingers("cg")
+    wf, length, count = fingers("cg", 2)
     half = count // 2
     tracks = ["sum_x", "out_p", "sum_y", "out_n"]
     islands = []
@@ -940,9 +931,9 @@ def _tap_rows(columns, band, rows, tracks, buses, x_end):
 def core(name="vco_core"):
     c = Canvas(name)
     bands = {
-        "tail": Band(c, "n", TAIL_TOP, 2.5, 3, 1),
-        "pair": Band(c, "n", PAIR_TOP, 2.5, 4, 2),
-        "switch": Band(c, "n", SWITCH_TOP, 1.5, 4, 3),
+        "tail": Band(c, "n", TAIL_TOP, TAIL_W, 3, 1),
+        "pair": Band(c, "n", PAIR_TOP, PAIR_W, 4, 2),
+        "switch": Band(c, "n", SWITCH_TOP, SWITCH_W, 4, 3),
     }
     tail, pair, switch = bands["tail"], bands["pair"], bands["switch"]
     x_last = LEFT + 3 * SLICE
@@ -1002,13 +993,13 @@ def core(name="vco_core"):
     for net in ("out_p", "out_n"):
         c.label("met3", net, right.x[net], pair.slot[0])
 
+    # the outer trunks must clear the met3 columns
+    assert stages[0]["trunk"]["ring1_p"] - left.x["vss"] >= 3.0
+    assert right.x["vss"] - stages[2]["trunk"]["ring3_n"] >= 3.0
+
     left.finish()
     right.finish()
     return c, bands, stages
-
-
-LEFT = 36.0
-LEFT_COLUMNS = 17.5
 
 
 def main(argv):
