@@ -735,7 +735,6 @@ def left_block(c, bands, columns):
     pair.join_rail(0.5, islands[-1].x1)
     c.label("met1", "vc_p", islands[0].bus_span("vc_p")[0] + 0.1, pair.bus[0])
     c.label("met1", "vc_n", islands[1].bus_span("vc_n")[0] + 0.1, pair.bus[1])
-    x_end = islands[-1].x1 + 0.5
 
     for net in tracks:
         columns.tap(net, islands[0].region_x(0), pair.slot[tracks.index(net)], "met2")
@@ -771,8 +770,9 @@ def left_block(c, bands, columns):
         rows.append(Row(logic_p, x, length, wf, sequence, buses, tracks, "vdd"))
         x = rows[-1].x1 + 0.8
     logic_p.well(0.2, rows[-1].x1 + 0.3)
+    right_edge = max(mirrors.x1, rows[-1].x1)
     logic_p.join_rail(0.5, rows[-1].x1)
-    _tap_rows(columns, logic_p, rows, tracks, buses, rows[-1].x1 + 0.3)
+    _tap_rows(columns, logic_p, rows, tracks, buses)
     columns.tap("vdd", rows[-1].x1, logic_p.rail, "met1")
 
     # kick sense pull-ups
@@ -782,6 +782,7 @@ def left_block(c, bands, columns):
     wf, length, _ = fingers("kp", single=True)
     weak = Row(pull, enable.x1 + 0.8, length, wf, ["vdd", "vss", "sense"], ["en", "vss"], ["sense"], "vdd")
     pull.well(0.2, weak.x1 + 0.3)
+    right_edge = max(right_edge, weak.x1)
     pull.join_rail(0.5, weak.x1)
     pull.join_track(0, enable.track_span("sense")[0], weak.track_span("sense")[1])
     columns.tap("sense", weak.x1, pull.slot[0], "met2")
@@ -811,12 +812,15 @@ def left_block(c, bands, columns):
     logic_n.join_rail(0.5, rows[-1].x1)
     c.label("met1", "coarse1", rows[0].bus_span("coarse1")[0] + 0.1, logic_n.bus[0])
     c.label("met1", "coarse0", rows[0].bus_span("coarse0")[0] + 0.1, logic_n.bus[1])
-    _tap_rows(columns, logic_n, rows, tracks, buses, rows[-1].x1 + 0.3)
+    _tap_rows(columns, logic_n, rows, tracks, buses)
     columns.tap("vss", rows[-1].x1, logic_n.rail, "met1")
 
-    # degeneration resistor
+    # degeneration resistor, its heads clear of the wires to the columns
+    right_edge = max(right_edge, rows[-1].x1)
     width, length = RES["deg"]
-    heads = resistor_row(c, 13.0, 18.7, width, [length])
+    x = right_edge + 1.5
+    assert x + width + 1.5 < LEFT_COLUMNS
+    heads = resistor_row(c, x, 18.7, width, [length])
     for net, (hx, hy) in zip(("ctl_sa", "ctl_sb"), heads[0]):
         c.stack(hx, hy, "met1", "met2")
         columns.tap(net, hx, hy, "met2")
@@ -909,7 +913,7 @@ def right_block(c, bands, columns, x0):
     return max(x_end, heads[-1][0][0] + 1.0)
 
 
-def _tap_rows(columns, band, rows, tracks, buses, x_end):
+def _tap_rows(columns, band, rows, tracks, buses):
     """Join each track and bus of a band of small rows and take it to its column."""
     for net in tracks:
         spans = [row.track_span(net) for row in rows if net in [n for n in row.regions]]
