@@ -388,7 +388,9 @@ GLOBAL_Y = {net: TAIL_TOP + 1.95 + k * 0.6 for k, net in enumerate(("g_fast", "g
 PAIR_TOP = band_top(GLOBAL_Y["sum_y"] + 0.7, PAIR_W, 4)
 CHANNEL_Y = PAIR_TOP + 2.55
 CHANNEL_PITCH = 2.0
-CHANNEL_ORDER = ["vss", "ring1_p", "ring1_n", "ring2_p", "ring2_n", "ring3_p", "ring3_n", "vss"]
+# Ring tracks in order of phase, 60 degrees apart, so that no two neighbours
+# swing against each other; a shield at each edge.
+CHANNEL_ORDER = ["vss", "ring1_p", "ring2_n", "ring3_p", "ring1_n", "ring2_p", "ring3_n", "vss"]
 CHANNEL_TOP = CHANNEL_Y + (len(CHANNEL_ORDER) - 1) * CHANNEL_PITCH
 STUB_Y = CHANNEL_TOP + 0.5
 VDD_Y = CHANNEL_TOP + 1.0
