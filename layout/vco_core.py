@@ -474,15 +474,17 @@ def stage(c, bands, x, k):
     steer = Row(pair, driver.x1 + 2.0, length, wf, pair_sequence(st, "sum_x", "sum_y", drv_p, drv_n, count),
                 [drv_p, drv_n], [st, "sum_x", "sum_y"], "vss")
     middle = (latch.x0 + latch.x1) / 2
+    offset = RES["rl"][0] + 1.0
+    out_x = {ring_p: middle - offset, ring_n: middle + offset}
 
     # joins along the pair band
     pair.join_track(0, inputs.track_span(src)[1], fine.track_span(src)[0])
-    pair.join_track(1, inputs.track_span(ring_p)[0], max(middle - 1.69, latch.track_span(ring_p)[1]))
-    pair.join_track(2, inputs.track_span(ring_n)[0], max(middle + 1.69, latch.track_span(ring_n)[1]))
+    pair.join_track(1, inputs.track_span(ring_p)[0], max(out_x[ring_p], latch.track_span(ring_p)[1]))
+    pair.join_track(2, inputs.track_span(ring_n)[0], max(out_x[ring_n], latch.track_span(ring_n)[1]))
     pair.join_track(3, fine.track_span(cc)[0], latch.track_span(cc)[1])
     for net in (ring_p, ring_n):
         index = latch.bus_index[net]
-        x1 = min(latch.bus_span(net)[0], middle - 1.9)
+        x1 = min(latch.bus_span(net)[0], out_x[ring_p] - 0.2)
         pair.join_bus(index, x1, driver.bus_span(net)[1])
 
     # tail sources up to the pairs
@@ -522,13 +524,14 @@ def stage(c, bands, x, k):
         c.stack(xs, bus, "met1", "met4")
 
     # ring outputs: latch drains and gates, driver gates
-    out_x = {ring_p: middle - 1.69, ring_n: middle + 1.69}
     for net, xs in out_x.items():
         slot = pair.slot[latch.track_index[net]]
         bus = pair.bus[latch.bus_index[net]]
         c.stack(xs, slot, "met2", "met4")
         c.stack(xs, bus, "met1", "met4")
-    # ring inputs on the input pair gates
+
+    # ring inputs on the input pair gates. They cross the whole channel, as
+    # the outputs do, so that every track is crossed alike.
     centre = (inputs.x0 + inputs.x1) / 2
     in_x = {in_p: centre - 0.8, in_n: centre + 0.8}
     for net, xs in in_x.items():
@@ -541,7 +544,7 @@ def stage(c, bands, x, k):
     # ring loads, common resistor in the middle
     width, load = RES["rl"]
     common = RES["rc"][1]
-    pitch = width + 1.0
+    pitch = offset
     x0 = middle - 2 * pitch - width / 2
     heads = resistor_row(c, x0, LOAD_Y, width, [load, load, common, load, load], pitch, align_top=True)
     top_y = heads[1][1][1]
@@ -918,7 +921,7 @@ def right_block(c, bands, columns, x0):
 def _tap_rows(columns, band, rows, tracks, buses):
     """Join each track and bus of a band of small rows and take it to its column."""
     for net in tracks:
-        spans = [row.track_span(net) for row in rows if net in [n for n in row.regions]]
+        spans = [row.track_span(net) for row in rows if net in row.regions]
         if not spans:
             continue
         y = spans[0][2]
