@@ -38,7 +38,7 @@ unit:
 
 # Every configuration runs whole, and the target fails after the last one
 # if any of them failed.
-signoff: rtl
+signoff: rtl gds
 	@failed=""; \
 	for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
