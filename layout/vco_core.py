@@ -77,7 +77,7 @@ METALS = ["li", "met1", "met2", "met3", "met4"]
 GRID = 0.005
 REGION = 0.36          # contacted source or drain between gates
 TRACK = 0.5            # pitch of the tracks below a row and the buses above it
-WIDTH = {"li": 0.17, "met1": 0.26, "met2": 0.26, "met3": 0.4, "met4": 0.4}
+WIDTH = {"li": 0.17, "met1": 0.26, "met2": 0.26, "met3": 0.3, "met4": 0.3}
 
 
 def snap(value):
@@ -648,7 +648,7 @@ def capacitors(c, switch, k, middle, trunk):
             # top plate bar to the trunk
             bar_y = cy + size - 0.7 if mirror else cy + 0.7
             tx = trunk[net]
-            c.box("met4", min(tx, cx + 0.5) - 0.2, bar_y - 0.5, max(tx, cx + size - 0.5) + 0.2, bar_y + 0.5)
+            c.box("met4", min(tx, cx + 0.5) - 0.15, bar_y - 0.25, max(tx, cx + size - 0.5) + 0.15, bar_y + 0.25)
 
             # bottom plate tab down or up into the switch band
             tab_x = cx + 0.6 if mirror else cx + size - 0.6
