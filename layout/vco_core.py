@@ -186,7 +186,7 @@ class Band:
         self.canvas.wire("met2", x1, self.slot[index], x2, self.slot[index])
 
     def join_rail(self, x1, x2):
-        self.canvas.box("met1", x1, self.rail - 0.145, x2, self.rail + 0.145)
+        self.canvas.box("met1", x1, self.rail - 0.3, x2, self.rail + 0.3)
 
 
 class Row:
@@ -966,7 +966,7 @@ def core(name="vco_core"):
         left.tap(net, left.x[net], GLOBAL_Y[net], "met2")
     for net in ("sum_x", "sum_y"):
         c.wire("met2", LEFT, GLOBAL_Y[net], x_last, GLOBAL_Y[net])
-    c.wire("met2", left.x["vdd"], VDD_Y, x_last, VDD_Y)
+    c.wire("met2", left.x["vdd"], VDD_Y, x_last, VDD_Y, 1.0)
     left.tap("vdd", left.x["vdd"], VDD_Y, "met2")
     c.label("met2", "vdd", left.x["vdd"] + 1.0, VDD_Y)
     switch.join_rail(left.x["vss"], x_last)
