@@ -1,7 +1,7 @@
 # ==============================================================================
 # plot_vco_core.py   PNG of the drawn VCO core
 # ==============================================================================
-# Run with: klayout -zz -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png -r layout/plot_vco_core.py
+# Run by make plot.
 import pya
 
 COLOURS = {

@@ -400,13 +400,24 @@ CAP_Y = JOG_Y + 4.0
 SWITCH_TOP = band_top(CAP_Y + TALLEST_CAP + 1.3, SWITCH_W, 4)
 UPPER_VSS_Y = SWITCH_TOP + 2.45
 CAP_TOP_Y = UPPER_VSS_Y + 0.7 + TALLEST_CAP
-CAP_SHIFT = 1.0
 CAP_ORDER = ["fix", "c1", "c2", "c3", "kick"]
 CAP_SPAN = sum(CAP[name] + 0.6 for name in CAP_ORDER) + 1.2 * (len(CAP_ORDER) - 1)
+# The rows are shifted so that the c1 tabs of the two rows, which meet near
+# the centre, stay 1.2 um apart as bottom plates must.
+CAP_SHIFT = max(1.0, 1.17 + CAP_SPAN / 2 - CAP["fix"] - CAP["c1"] - 1.5)
 TRUNK = CAP_SPAN / 2 + CAP_SHIFT + 0.61
-assert SLICE - 2 * TRUNK >= 3.0, "the capacitor rows no longer fit the stage pitch"
-LEFT = 36.0
+SLICE = max(SLICE, 2 * TRUNK + 3.2)
+
+
+def row_width(gates, length):
+    return gates * (REGION + length) + REGION
+
+
+# centre of the latch, from the left edge of a stage
+MIDDLE = (0.5 + row_width(2 * MOS["in"][2] + 2, MOS["in"][1]) + 0.8 + row_width(4, MOS["fine"][1]) + 0.8
+          + row_width(2 * MOS["cc"][2] + 2, MOS["cc"][1]) / 2)
 LEFT_COLUMNS = 17.5
+LEFT = max(36.0, LEFT_COLUMNS + 15 * 0.9 + 3.2 + TRUNK - MIDDLE)
 
 
 def channel_y(net_index):
@@ -703,14 +714,16 @@ def left_block(c, bands, columns):
 
     # control tails and the kick sense device on nbias
     wf, length, count = fingers("ta", 2)
-    assert abs(fingers("ks", single=True)[0] - wf) < 1e-6 and MOS["ks"][1] == length
     sequence = ["vss", None, "vss"]
     for net in ("ctl_sa", "ctl_sb"):
         sequence += ["nbias", net, "nbias", "vss"] * (count // 2)
-    sequence += ["nbias", "sense"] * MOS["ks"][2] + [None, "sense"]
-    tails = Row(tail, 0.5, length, wf, sequence, ["nbias"], ["ctl_sa", "ctl_sb", "sense"], "vss")
-    for net in ("ctl_sa", "ctl_sb", "sense"):
-        x1, x2, y = tails.track_span(net)
+    tails = Row(tail, 0.5, length, wf, sequence + [None, "vss"], ["nbias"], ["ctl_sa", "ctl_sb", "sense"], "vss")
+    wf, length, _ = fingers("ks", single=True)
+    sense = Row(tail, tails.x1 + 0.8, length, wf, ["vss", "nbias", "sense"], ["nbias"],
+                ["ctl_sa", "ctl_sb", "sense"], "vss")
+    tail.join_bus(0, tails.bus_span("nbias")[1], sense.bus_span("nbias")[0])
+    for row, net in ((tails, "ctl_sa"), (tails, "ctl_sb"), (sense, "sense")):
+        x1, x2, y = row.track_span(net)
         columns.tap(net, x2, y, "met2")
 
     # control pair, islands in ABBA order
@@ -746,7 +759,7 @@ def left_block(c, bands, columns):
 
     # mirrors
     wf, length, count = fingers("pa", 4)
-    mirror = Band(c, "p", 25.0, wf, 4, 2)
+    mirror = Band(c, "p", band_top(pair.bus[-1] + 3.5, wf, 4), wf, 4, 2)
     sequence = ["vdd", None, "vdd"]
     for drain, gate in (("ctl_a", "ctl_a"), ("g_fast", "ctl_a"), ("ctl_b", "ctl_b"), ("g_slow", "ctl_b"),
                         ("g_slow", "ctl_b"), ("ctl_b", "ctl_b"), ("g_fast", "ctl_a"), ("ctl_a", "ctl_a")):
@@ -764,7 +777,7 @@ def left_block(c, bands, columns):
 
     # coarse decode and kick driver, pfets
     wf, length, _ = fingers("logp", single=True)
-    logic_p = Band(c, "p", 33.0, wf, 5, 3)
+    logic_p = Band(c, "p", band_top(mirror.bus[-1] + 1.6, wf, 5), wf, 5, 3)
     tracks = ["sel1", "nor_m", "sel2", "sel3", "kick"]
     buses = ["coarse1", "coarse0", "sense"]
     rows = []
@@ -775,19 +788,17 @@ def left_block(c, bands, columns):
         rows.append(Row(logic_p, x, length, wf, sequence, buses, tracks, "vdd"))
         x = rows[-1].x1 + 0.8
     logic_p.well(0.2, rows[-1].x1 + 0.3)
-    right_edge = max(mirrors.x1, rows[-1].x1)
     logic_p.join_rail(0.5, rows[-1].x1)
     _tap_rows(columns, logic_p, rows, tracks, buses)
     columns.tap("vdd", rows[-1].x1, logic_p.rail, "met1")
 
     # kick sense pull-ups
     wf, length, _ = fingers("logn", single=True)
-    pull = Band(c, "p", 38.0, wf, 1, 2)
+    pull = Band(c, "p", band_top(logic_p.bus[-1] + 1.6, wf, 1), wf, 1, 2)
     enable = Row(pull, 0.5, length, wf, ["vdd", "en", "sense"], ["en", "vss"], ["sense"], "vdd")
     wf, length, _ = fingers("kp", single=True)
     weak = Row(pull, enable.x1 + 0.8, length, wf, ["vdd", "vss", "sense"], ["en", "vss"], ["sense"], "vdd")
     pull.well(0.2, weak.x1 + 0.3)
-    right_edge = max(right_edge, weak.x1)
     pull.join_rail(0.5, weak.x1)
     pull.join_track(0, enable.track_span("sense")[0], weak.track_span("sense")[1])
     columns.tap("sense", weak.x1, pull.slot[0], "met2")
@@ -799,7 +810,7 @@ def left_block(c, bands, columns):
     # coarse decode and kick driver, nfets
     wf, length, _ = fingers("logn", single=True)
     diode_wf, diode_length, _ = fingers("df", single=True)
-    logic_n = Band(c, "n", 46.5, max(wf, diode_wf), 7, 5)
+    logic_n = Band(c, "n", band_top(pull.bus[-1] + 1.4, max(wf, diode_wf), 7), max(wf, diode_wf), 7, 5)
     tracks = ["sel2", "sel1", "nand_m", "sel3", "kick", "g_fast", "g_slow"]
     buses = ["coarse1", "coarse0", "sense", "g_fast", "g_slow"]
     rows = []
@@ -820,15 +831,13 @@ def left_block(c, bands, columns):
     _tap_rows(columns, logic_n, rows, tracks, buses)
     columns.tap("vss", rows[-1].x1, logic_n.rail, "met1")
 
-    # degeneration resistor, its heads clear of the wires to the columns
-    right_edge = max(right_edge, rows[-1].x1)
+    # degeneration resistor, left of every row so that no wire crosses it;
+    # its heads reach the two leftmost columns on met3
     width, length = RES["deg"]
-    x = right_edge + 1.5
-    assert x + width + 1.5 < LEFT_COLUMNS
-    heads = resistor_row(c, x, 18.7, width, [length])
+    heads = resistor_row(c, -1.5 - width, pair.bus[-1] + 3.0, width, [length])
     for net, (hx, hy) in zip(("ctl_sa", "ctl_sb"), heads[0]):
-        c.stack(hx, hy, "met1", "met2")
-        columns.tap(net, hx, hy, "met2")
+        c.stack(hx, hy, "met1", "met3")
+        columns.tap(net, hx, hy, "met3")
 
 
 def right_block(c, bands, columns, x0):
@@ -947,7 +956,7 @@ def core(name="vco_core"):
     tail, pair, switch = bands["tail"], bands["pair"], bands["switch"]
     x_last = LEFT + 3 * SLICE
     stages = [stage(c, bands, LEFT + (k - 1) * SLICE, k) for k in (1, 2, 3)]
-    left = Columns(c, LEFT_COLUMNS, ["coarse1", "coarse0", "en", "ctl_sa", "ctl_sb", "ctl_a", "ctl_b", "sense",
+    left = Columns(c, LEFT_COLUMNS, ["ctl_sa", "ctl_sb", "coarse1", "coarse0", "en", "ctl_a", "ctl_b", "sense",
                                      "kick", "sel1", "sel2", "sel3", "g_fast", "g_slow", "vdd", "vss"])
     left_block(c, bands, left)
 
