@@ -882,7 +882,7 @@ def right_block(c, bands, columns, x0):
 
     # output loads and gate resistors, dummies on vdd
     width, length = RES["out"]
-    heads = resistor_row(c, x0 + 0.5, 20.0, width, [length] * 4, width + 1.0)
+    heads = resistor_row(c, x0 + 0.5, pair.bus[-1] + 4.3, width, [length] * 4, width + 1.0)
     for net, (bottom, top) in zip(("vdd", "out_p", "out_n", "vdd"), heads):
         if net == "vdd":
             c.wire("met1", bottom[0], bottom[1], top[0], top[1], 0.37)
@@ -897,7 +897,7 @@ def right_block(c, bands, columns, x0):
     columns.tap("vdd", heads[0][1][0], heads[0][1][1] + 0.6, "met2")
 
     width, length = RES["cgg"]
-    gates = resistor_row(c, x0 + 0.5, 32.0, width, [length] * 4, width + 1.0)
+    gates = resistor_row(c, x0 + 0.5, pair.bus[-1] + 16.3, width, [length] * 4, width + 1.0)
     for net, (bottom, top) in zip(("vdd", "cg_x", "cg_y", "vdd"), gates):
         if net == "vdd":
             c.wire("met1", bottom[0], bottom[1], top[0], top[1], 0.37)
@@ -918,7 +918,7 @@ def right_block(c, bands, columns, x0):
     columns.tap("cg_y", gates[2][0][0], gates[2][0][1] - 0.7, "met2")
 
     width, length = RES["cgb"]
-    bias = resistor_row(c, x0 + 0.5, 45.0, width, [length])
+    bias = resistor_row(c, x0 + 0.5, pair.bus[-1] + 29.3, width, [length])
     (bx, by), (tx, ty) = bias[0]
     c.stack(bx, by, "met1", "met2")
     columns.tap("cg_bias", bx, by, "met2")
