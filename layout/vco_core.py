@@ -345,11 +345,13 @@ def resistor_row(canvas, x0, y0, width, lengths, pitch=None, align_top=False):
     return heads
 
 
-def mim(canvas, x, y, side):
+def mim(canvas, x, y, side, via_y):
     """cap_mim_m3_1 with its lower left corner of capm at (x, y).
 
-    The top plate is brought up on met4 over the whole cap; the bottom plate
-    met3 reaches 0.3 um past capm on every side.
+    The bottom plate met3 reaches 0.3 um past capm on every side. The top
+    plate is contacted by one row of via3 at via_y under a met4 strap, not
+    by a full array: Magic takes met4 over capm as coupling to the bottom
+    plate, which a full plate would add to the ring node.
     """
     c = canvas
     c.box("met3", x - 0.3, y - 0.3, x + side + 0.3, y + side + 0.3)
@@ -357,10 +359,8 @@ def mim(canvas, x, y, side):
     count = int((side - 0.8 - 0.2) / 0.6) + 1
     span = (count - 1) * 0.6
     for i in range(count):
-        for j in range(count):
-            c.square("via3", x + side / 2 - span / 2 + i * 0.6, y + side / 2 - span / 2 + j * 0.6, 0.2)
-    inset = side / 2 - span / 2 - 0.2
-    c.box("met4", x + inset, y + inset, x + side - inset, y + side - inset)
+        c.square("via3", x + side / 2 - span / 2 + i * 0.6, via_y, 0.2)
+    c.box("met4", x + side / 2 - span / 2 - 0.2, via_y - 0.25, x + side / 2 + span / 2 + 0.2, via_y + 0.25)
 
 
 # ==============================================================================
@@ -654,10 +654,10 @@ def capacitors(c, switch, k, middle, trunk):
                 left = 2 * middle - left - (size + 0.6)
             cx = left + 0.3
             cy = CAP_TOP_Y - size if mirror else CAP_Y
-            mim(c, cx, cy, size)
+            bar_y = cy + size - 0.7 if mirror else cy + 0.7
+            mim(c, cx, cy, size, bar_y)
 
             # top plate bar to the trunk
-            bar_y = cy + size - 0.7 if mirror else cy + 0.7
             tx = trunk[net]
             c.box("met4", min(tx, cx + 0.5) - 0.15, bar_y - 0.25, max(tx, cx + size - 0.5) + 0.15, bar_y + 0.25)
 
