@@ -384,7 +384,8 @@ TALLEST_CAP = max(CAP.values())
 
 SLICE = 37.0
 TAIL_TOP = band_top(0.0, TAIL_W, 3)
-GLOBAL_Y = {net: TAIL_TOP + 1.95 + k * 0.6 for k, net in enumerate(("g_fast", "g_slow", "sum_x", "sum_y"))}
+# Control and summing lines through the row, a vss shield between the pairs
+GLOBAL_Y = {net: TAIL_TOP + 1.95 + k * 0.9 for k, net in enumerate(("g_fast", "g_slow", "shield", "sum_x", "sum_y"))}
 PAIR_TOP = band_top(GLOBAL_Y["sum_y"] + 0.7, PAIR_W, 4)
 CHANNEL_Y = PAIR_TOP + 2.55
 CHANNEL_PITCH = 2.0
@@ -515,6 +516,7 @@ def stage(c, bands, x, k):
         c.stack(xs, slot, "met2", "met3")
         c.stack(xs, GLOBAL_Y[net], "met2", "met3")
         c.wire("met3", xs, slot, xs, GLOBAL_Y[net])
+        pins[net] = xs
 
     # fine gates down to the control lines
     for net, xs in (("g_fast", fine.x0 + 0.7), ("g_slow", fine.x1 - 0.7)):
@@ -523,6 +525,7 @@ def stage(c, bands, x, k):
         c.stack(xs, y, "met1", "met3")
         c.stack(xs, GLOBAL_Y[net], "met2", "met3")
         c.wire("met3", xs, y, xs, GLOBAL_Y[net])
+        pins[net] = xs
 
     # driver outputs to the steering gates, up through the channel
     drive_x = {drv_p: driver.x1 + 0.5, drv_n: driver.x1 + 1.5}
@@ -811,8 +814,8 @@ def left_block(c, bands, columns):
     wf, length, _ = fingers("logn", single=True)
     diode_wf, diode_length, _ = fingers("df", single=True)
     logic_n = Band(c, "n", band_top(pull.bus[-1] + 1.4, max(wf, diode_wf), 7), max(wf, diode_wf), 7, 5)
-    tracks = ["sel2", "sel1", "nand_m", "sel3", "kick", "g_fast", "g_slow"]
-    buses = ["coarse1", "coarse0", "sense", "g_fast", "g_slow"]
+    tracks = ["g_fast", "sel2", "sel1", "nand_m", "sel3", "kick", "g_slow"]
+    buses = ["g_fast", "coarse1", "coarse0", "sense", "g_slow"]
     rows = []
     x = 0.5
     for sequence in (["sel2", "coarse1", "vss", "coarse1", "sel1", "coarse0", "vss", "coarse1", "nand_m",
@@ -826,8 +829,9 @@ def left_block(c, bands, columns):
                     ["g_fast", None, "g_fast", "g_fast", "vss", "g_slow", "g_slow", None, "g_slow"],
                     buses, tracks, "vss"))
     logic_n.join_rail(0.5, rows[-1].x1)
-    c.label("met1", "coarse1", rows[0].bus_span("coarse1")[0] + 0.1, logic_n.bus[0])
-    c.label("met1", "coarse0", rows[0].bus_span("coarse0")[0] + 0.1, logic_n.bus[1])
+    for net in ("coarse1", "coarse0"):
+        x1, _, y = rows[0].bus_span(net)
+        c.label("met1", net, x1 + 0.1, y)
     _tap_rows(columns, logic_n, rows, tracks, buses)
     columns.tap("vss", rows[-1].x1, logic_n.rail, "met1")
 
@@ -956,8 +960,9 @@ def core(name="vco_core"):
     tail, pair, switch = bands["tail"], bands["pair"], bands["switch"]
     x_last = LEFT + 3 * SLICE
     stages = [stage(c, bands, LEFT + (k - 1) * SLICE, k) for k in (1, 2, 3)]
-    left = Columns(c, LEFT_COLUMNS, ["ctl_sa", "ctl_sb", "coarse1", "coarse0", "en", "ctl_a", "ctl_b", "sense",
-                                     "kick", "sel1", "sel2", "sel3", "g_fast", "g_slow", "vdd", "vss"])
+    # Static lines sit between the control lines, which move in antiphase.
+    left = Columns(c, LEFT_COLUMNS, ["ctl_sa", "ctl_sb", "coarse1", "ctl_a", "coarse0", "ctl_b", "en", "sense",
+                                     "kick", "sel1", "g_fast", "sel2", "sel3", "g_slow", "vdd", "vss"])
     left_block(c, bands, left)
 
     # rails and nbias straight through
@@ -971,10 +976,12 @@ def core(name="vco_core"):
 
     # lines from the left columns through the row
     for net in ("g_fast", "g_slow"):
-        c.wire("met2", left.x[net], GLOBAL_Y[net], x_last, GLOBAL_Y[net])
+        c.wire("met2", left.x[net], GLOBAL_Y[net], max(pins[net] for pins in stages), GLOBAL_Y[net])
         left.tap(net, left.x[net], GLOBAL_Y[net], "met2")
     for net in ("sum_x", "sum_y"):
-        c.wire("met2", LEFT, GLOBAL_Y[net], x_last, GLOBAL_Y[net])
+        c.wire("met2", min(pins[net] for pins in stages), GLOBAL_Y[net], x_last, GLOBAL_Y[net])
+    c.wire("met2", left.x["vss"], GLOBAL_Y["shield"], x_last, GLOBAL_Y["shield"])
+    left.tap("vss", left.x["vss"], GLOBAL_Y["shield"], "met2")
     c.wire("met2", left.x["vdd"], VDD_Y, x_last, VDD_Y, 1.0)
     left.tap("vdd", left.x["vdd"], VDD_Y, "met2")
     c.label("met2", "vdd", left.x["vdd"] + 1.0, VDD_Y)
