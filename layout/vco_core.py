@@ -384,8 +384,9 @@ TALLEST_CAP = max(CAP.values())
 
 SLICE = 37.0
 TAIL_TOP = band_top(0.0, TAIL_W, 3)
-# Control and summing lines through the row, a vss shield between the pairs
-GLOBAL_Y = {net: TAIL_TOP + 1.95 + k * 0.9 for k, net in enumerate(("g_fast", "g_slow", "shield", "sum_x", "sum_y"))}
+# Control and summing lines through the row, with vss shields
+GLOBAL_Y = {net: TAIL_TOP + 1.95 + k * 0.9
+            for k, net in enumerate(("g_fast", "shield_g", "g_slow", "shield", "sum_x", "sum_y"))}
 PAIR_TOP = band_top(GLOBAL_Y["sum_y"] + 0.7, PAIR_W, 4)
 CHANNEL_Y = PAIR_TOP + 2.55
 CHANNEL_PITCH = 2.0
@@ -980,8 +981,9 @@ def core(name="vco_core"):
         left.tap(net, left.x[net], GLOBAL_Y[net], "met2")
     for net in ("sum_x", "sum_y"):
         c.wire("met2", min(pins[net] for pins in stages), GLOBAL_Y[net], x_last, GLOBAL_Y[net])
-    c.wire("met2", left.x["vss"], GLOBAL_Y["shield"], x_last, GLOBAL_Y["shield"])
-    left.tap("vss", left.x["vss"], GLOBAL_Y["shield"], "met2")
+    for net in ("shield_g", "shield"):
+        c.wire("met2", left.x["vss"], GLOBAL_Y[net], x_last, GLOBAL_Y[net])
+        left.tap("vss", left.x["vss"], GLOBAL_Y[net], "met2")
     c.wire("met2", left.x["vdd"], VDD_Y, x_last, VDD_Y, 1.0)
     left.tap("vdd", left.x["vdd"], VDD_Y, "met2")
     c.label("met2", "vdd", left.x["vdd"] + 1.0, VDD_Y)
