@@ -7,9 +7,9 @@ SIGNOFF  ?= signoff
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl unit signoff test wake sim crossings pending clean
+.PHONY: all rtl gds plot unit signoff test wake sim crossings pending clean
 
-all: rtl
+all: rtl gds
 
 # ==============================================================================
 # Build
@@ -20,6 +20,16 @@ build/rtl/lockdet.vvp: rtl/lockdet.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
+gds: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	mkdir -p $(@D)
+	$(PYTHON) layout/vco_core.py $@
+
+# The committed picture of the core, remade by hand after a layout change.
+plot: build/gds/vco_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/vco_core_layout.png -r layout/plot_vco_core.py
+
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
@@ -28,7 +38,7 @@ unit:
 
 # Every configuration runs whole, and the target fails after the last one
 # if any of them failed.
-signoff: rtl
+signoff: rtl gds
 	@failed=""; \
 	for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \

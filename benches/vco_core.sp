@@ -36,8 +36,9 @@ Cwn    out_n  0      5f
 
 .save v(out_p) v(out_n)
 .option klu
-.tran 5p 45n 0 5p
-* The periods are taken from 30 ns, after the bias and the ring have settled.
+.tran 5p 100n 0 5p
+* The bias cell takes up to 40 ns to settle and the ring a few more, so the
+* periods are taken from 80 ns on.
 
 .control
 run
@@ -46,7 +47,7 @@ let edges = vector(13)
 let k = 0
 while k < 13
   let kk = k + 1
-  meas tran tk when vd=0 rise=$&kk td=30n
+  meas tran tk when vd=0 rise=$&kk td=80n
   let edges[k] = tk
   let k = k + 1
 end

@@ -145,47 +145,154 @@ the reference does not give at ss_cold and ff_hot.
        bench, bench ``nbias``): ready stays low at tt, ss_cold and ff_hot
        (the CI run).
 
-2. Detector and Amplifier at tt
-===============================
+2. Review of the First Transistor Cut
+=====================================
 
-The detector and amplifier figures below come from ``signoff sim
-signoff/fatrill.toml pd_curve --corner tt`` and ``amp_ac --corner tt`` with
-the filter of design note 5.1 and the bench's own ``nbias``.
+The first cut was reviewed device by device, with short block runs at the
+three corners on the macro's own reference and loop runs at conditions that
+no bench covered. The second revision of the plan fixed the findings below.
+Each row names the test or run that now covers it. Unless a row says
+otherwise, "the CI run" is ``bash .ci/run`` in a clean clone of the commit
+named in the README, on the schematic.
 
-=====================================  ===========
-Figure                                 Value
-=====================================  ===========
-Detector gain at quadrature            0.366 V/rad
-Zero crossing                          90.0 deg
-Largest mean output                    0.493 V
-Filter common mode at quadrature       1.474 V
-Detector and filter current            333 uA
-Amplifier gain                         8.0
-Amplifier pole                         854 MHz
-Amplifier output common mode           1.338 V
-Amplifier output range (gain -20 %)    0.578 V
-=====================================  ===========
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
 
-The R1 drop at quadrature is 0.33 V, so no cancelling source is needed.
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - C1
+     - The constant-gm reference let CML swings, detector gain, amplifier
+       gain and Kvco follow the MOS corner, so the loop never pulled in at
+       ss_cold.
+     - serious
+     - Replica loop in ``bias`` sets ``nbias`` so that a ring load drops a
+       third of vdd.
+     - ``bias`` bench: unit mirror within 0.6 % of swing over R at every
+       corner. Rows ``locks`` and ``lock_range`` in the CI run.
+   * - C2
+     - Block benches made their own ``nbias`` and hid the corner spread.
+     - serious
+     - Every bench that feeds a row or the model instantiates the ``bias``
+       cell.
+     - Read in every deck of ``benches/``; the hold-off moved from 11.8 to
+       25.2 ns over the corners once the real bias was in (design note
+       4.5).
+   * - C3
+     - ``shaper_duty`` read the duty inside the input bias's settling.
+     - serious
+     - The duty is read 60 ns after ``en`` (bias and acquisition slots),
+       and the deck says so.
+     - ``shaper_duty`` in the CI run.
+   * - C4
+     - The shaper's duty (53.3 % at ss_cold, 55.4 % at ff_hot) and the
+       input's own duty set most of the static error.
+     - serious
+     - Divider-biased input and a duty loop.
+     - Row ``shaped_duty`` (45, 50 and 55 % input, 0.6 V and rail to rail)
+       and ``duty_loop_margin`` in the CI run.
+   * - C5
+     - A rail-to-rail input drove the coupled gate to 3.74 V powered down,
+       and the sleep figure passed by being negative.
+     - serious
+     - Attenuating coupling onto an always-on divider, a header on the
+       first limiter.
+     - Rows ``input_stress_asleep`` and ``input_stress_running``, and
+       ``sleep_current``, in the CI run.
+   * - C6
+     - K of 1.35 to 1.53 GHz/rad gave 85 to 96 MHz of lock-in, and the
+       code step from 0 to 1 was 29 %.
+     - serious
+     - Detector current, R1, R2, C1, amplifier and control path redesigned
+       to the loop table; codes re-centred on the real bias.
+     - ``loop_ac``, ``pd_curve``, ``amp_ac`` and ``vco_free`` runs in
+       doc/loop.rst: K 3.31 to 5.84 GHz/rad, codes within 0.5 %. The
+       lock-in from the detector curve is 92 MHz at tt and 76.5 MHz at
+       ff_hot, short of the plan's 99 MHz; the loop locks at 1.14 and
+       1.26 GHz at every corner because the codes centre within 0.5 %.
+       Open in ``signoff/pending`` as ``review_lock_in``.
+   * - C7
+     - Slow and hot never locked, fast and cold slipped for 110 ns.
+     - serious
+     - Crossings run outside CI with the code the free-running rule gives.
+     - ``make crossings`` (doc/crossings.rst once it is written); the case
+       between codes is open in ``signoff/pending``.
+   * - C8
+     - The control pair was in triode at ss_cold, and the amplifier's
+       output dipped below its range at wake.
+     - serious
+     - Amplifier output raised (PMOS sources 3.2 times the reference).
+     - ``amp_ac``: control pair drain-source 0.217 to 0.375 V over the
+       corners (doc/loop.rst). The dip through wake is not measured yet
+       (``review_amp_wake`` in ``signoff/pending``).
+   * - C9
+     - The start kick's sense node sat 26 mV from its trip at ss_cold.
+     - serious
+     - Pull-up l=8, sense device w=2.
+     - ``vco_free --corner ss_cold``: sense node at 5.9 mV.
+   * - C10
+     - The edge script had no known answer for ``settle_ps``, tested only
+       one worst in both orders, and held its own copy of the step time.
+     - serious
+     - Known answers for every judged figure, both orders for every worst,
+       step time written by the deck as ``step_at``.
+     - ``tests/test_edges.py`` in the CI run.
+   * - C11
+     - ``make test`` stopped at the first failing configuration.
+     - minor
+     - Every configuration runs, then the target fails if any failed.
+     - ``Makefile``, target ``signoff``.
+   * - C12
+     - Control-path and top-level clock nets carried little or no wire
+       load.
+     - minor
+     - Estimates from a floorplan sketch, written beside them.
+     - ``cells/vco_core.spice`` and ``cells/fatrill.spice``; replaced by
+       extraction once the core is drawn.
+   * - C13
+     - The sleep figure left out the lock detector.
+     - minor
+     - The sleep deck says so; the routed netlist's leakage comes with the
+       flow.
+     - ``benches/sleep.sp`` title and comment.
 
-3. Free-running Frequency
-=========================
+3. Review of the Second Revision
+================================
 
-The VCO core was run alone at the centre of its fine control for every code at
-each corner, with ``signoff sim signoff/fatrill.toml vco_free --corner C --at
-coarse=0,1,2,3`` and the bench's own ``nbias`` (10 uA/um). The code that the
-corner carries is marked with an asterisk.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
 
-=====  =========  ===========  ==========
-Code   tt (GHz)   ss_cold      ff_hot
-=====  =========  ===========  ==========
-0      0.932      0.758        1.174 *
-1      1.199 *    0.989        1.484
-2      1.344      1.121        1.644
-3      1.457      1.227 *      1.764
-=====  =========  ===========  ==========
-
-Each corner's code centres 1.2 GHz within 2.5 % with the bench's bias. In the
-whole macro the reference gives about 4.4 uA/um at ss_cold and 18.6 uA/um at
-ff_hot (bias bench), and the loop then misses lock at ss_cold. That is open in
-``signoff/pending`` and belongs to the corner work.
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - V1
+     - A 2.7 MHz zero left a 57 to 71 ns tail, so settling and static error
+       failed at 1.14 GHz.
+     - serious
+     - Zero near 8 MHz, control poles above 450 MHz at tt and 385 MHz at
+       ss_cold, static figure read at least 100 ns after the VCO starts.
+     - ``loop_ac`` (doc/loop.rst): zero 6.6 to 10.2 MHz, poles 664 MHz or
+       more, margin 61.8 to 66.1 degrees. Rows ``settling`` and
+       ``static_phase_range`` in the CI run.
+   * - V2
+     - The hold-off started before any sample, and a single slip after
+       ``ready`` cleared it only 40 % of the time.
+     - serious
+     - The hold capacitor stays empty while the latch holds its bad reset
+       state, so the hold-off starts at the first good sample; one low
+       synchronised sample clears ``ready``.
+     - Rows ``no_clock_lock`` (``no_input`` bench, VCO stopped) and
+       ``slip_clears_ready`` (``holdoff`` bench) in the CI run.
+   * - V3
+     - Replica bias holds I times R but not gm over I, so the crossover
+       rises at ss_cold and K falls at ff_hot.
+     - serious
+     - Loop budgeted per corner.
+     - ``loop_ac`` at each corner (doc/loop.rst): crossover 67.2 MHz at
+       ff_hot to 96.9 MHz at ss_cold; row ``loop_step`` in the CI run.

@@ -26,7 +26,7 @@ runs under ngspice's d_cosim with Icarus in the loop benches.
                          +-->| lock_latch |----->| level_conv |--------->| lockdet |---> ready
                              +------------+      +------------+          +---------+
                                    ^ vco                                      ^ clk_bench
-  bias: constant-gm reference with start-up; en gates it and every tail
+  bias: constant-gm core and a replica loop that sets every CML swing to vdd/3; en gates it and every tail
 ```
 
 The macro has the ports below.
@@ -113,7 +113,8 @@ The repository holds the items below.
 |---|---|
 | `cells/` | one subcircuit per block, `xor_pd.spice` and `fatrill.spice` as parent levels |
 | `rtl/` | `lockdet.sv` and its d_cosim wrapper |
-| `benches/` | the loop decks (`wake`, `ripple`, `sleep`), the reference bench, `vco_core.sp`, block benches under `blocks/`, and `edges.py` |
+| `benches/` | the loop decks (`wake`, `ripple`, `sleep`), the bias bench, `vco_core.sp`, block benches under `blocks/`, `edges.py` and `ring_cap.py` |
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
-| `tests/` | unit tests of the edge script |
-| `doc/` | design review and design notes |
+| `crossings/` | the corner crossings, run by `make crossings` outside CI |
+| `tests/` | unit tests of the measurement scripts, their inputs in `cases/`, and planted faults in `faults/` |
+| `doc/` | design review, design notes, and the loop and code tables |
