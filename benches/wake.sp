@@ -43,7 +43,7 @@ Cloadp out_p   0  100f
 Cloadn out_n   0  100f
 
 .save v(src) v(en) v(ready) v(out_p) v(out_n) i(Vdd)
-.save v(xdut.ref_p) v(xdut.ref_n) v(xdut.vco_p) v(xdut.vco_n)
+.save v(xdut.ref_p) v(xdut.ref_n) v(xdut.vco_p) v(xdut.vco_n) v(xdut.vc_p) v(xdut.vc_n)
 * input path nodes for the stress figure
 .save v(clk_in) v(vdd) v(xdut.nbias) v(xdut.xshaper.in_a) v(xdut.xshaper.in_b)
 .save v(xdut.xshaper.vbi) v(xdut.xshaper.src1) v(xdut.xshaper.lim1_p)
@@ -78,6 +78,11 @@ meas tran smin min swing from=$&start to=$&tstep
 let power = pavg*1e3
 let swingpp = (smax - smin)*1e3
 echo "power_mw = $&power"
+
+* lowest control common mode from enable on, against the control pair's range
+let vc_cm = (v(xdut.vc_p)+v(xdut.vc_n))/2
+meas tran vc_low min vc_cm from=20.1n to=$&tstep
+echo "vc_cm_min_v = $&vc_low"
 echo "swing_mv = $&swingpp"
 
 * input path stress, largest voltage between two terminals of its devices
