@@ -74,3 +74,35 @@ Code    tt (GHz)    ss_cold     ff_hot
 2       1.321       1.093       1.640
 3       1.448       1.2055 *    1.780
 ======  ==========  ==========  ==========
+
+3. Static Error under Mismatch
+==============================
+
+The stretch row holds the mean plus three sigma of the static error over
+16 fixed-seed mismatch samples at tt. Before the core was drawn, the 16
+samples of a ``signoff run signoff/fatrill.toml`` on commit 3b2b83f (the
+schematic with estimated wiring) gave static errors from -21.7 to
++27.0 ps, with the nominal run at +1.6 ps.
+
+To find which devices set that spread, samples 4 (+27.0 ps) and 13
+(-21.7 ps) were rerun outside sign-off with mismatch left on in one group of
+cells at a time and set to zero in the others, by a local
+``mismatch_factor`` parameter in each subcircuit of the run's own netlist.
+The table below gives the static error of each rerun.
+
+==========================================  ===========  ===========
+Mismatch left on in                         Sample 4     Sample 13
+==========================================  ===========  ===========
+every cell (the sign-off run)               +27.0 ps     -21.7 ps
+shaper                                      +2.8 ps      +4.1 ps
+detector halves and filter                  -4.8 ps      -3.8 ps
+lock latch, level converter, buffers        +1.7 ps      +1.7 ps
+VCO core, amplifier and bias                +8.8 ps      +10.6 ps
+==========================================  ===========  ===========
+
+No single group accounts for the spread, and the groups' shifts from the
+nominal run do not add up to the whole sample's. The draws of a group
+alone may not be the draws that the same devices took in the whole
+sample, so these reruns show each group's own size of effect (a few
+picoseconds) rather than a breakdown of samples 4 and 13. The spread is
+not resolved and no device has been resized for it yet.
