@@ -322,3 +322,55 @@ from 2.4 to 3.2 times the reference, which gives 1.092 V and 0.289 V.
 Values computed in a control block after one analysis are lost when the next
 analysis starts. The block benches keep their results in vectors made
 before the first analysis.
+
+6. Layout of the VCO Core
+=========================
+
+6.1 Rule faults in the first drawing
+------------------------------------
+The first GDS failed DRC where two met4 pads of the driver trunks sat
+exactly 0.3 um apart, one trunk left a 0.05 um gap, implants of the control
+pair's islands were 0.35 um apart, the w=1.41 resistors kept the rpm margin
+of the w=0.69 drawing (Magic poly.9 and rpm rules), and tap contacts and the
+n-well lacked enclosure. Each trunk is now one path, the island gap is
+0.8 um, the rpm margin follows the resistor width, and the tap strip and
+well were enlarged.
+
+6.2 Opens and shorts in the first extraction
+--------------------------------------------
+LVS found out_p shorted to out_n (a tap wire over the other resistor's
+head), the control pair floating (its tap wire started past the track's
+end), via stacks beyond track ends, the latch's ring track not joined to the
+input pair's, a load bar at the wrong head height and missing labels. Each
+was redrawn, and the resistor Rdeg was moved left of every row after a
+resize shorted its head to a vss rail.
+
+6.3 Ring outputs unequal
+------------------------
+The first extraction gave 52 to 53 fF per ring output with a 2.6 % spread.
+The n outputs ran 1 fF heavier from their place around the capacitor rows,
+and stage 1's trunk ran over the vss column. A wider channel pitch, swapped
+input buses, a 4 um gap under the capacitor rows, point-mirrored dummy jogs
+and a wider left margin cut the spread to 0.4 %. Magic counted met4 over
+capm as coupling to the bottom plate, about 8 fF per output, so each MIM
+top plate is now reached by one via3 row under its strap.
+
+6.4 Control lines coupled
+-------------------------
+g_fast and g_slow coupled 13.7 fF to each other, which counts double because
+they move in antiphase. Their columns and tracks were separated with vss
+shields along the row (3.1 fF).
+
+6.5 Drawn core slow
+-------------------
+With the drawn core in the loop benches the core ran about 13 % slow
+(vco_core bench, extracted: 1.052 GHz at tt code 1), because each ring
+output carries about 39.5 fF of wiring against the 5 fF estimate, and the
+control nodes two to ten times their estimates. The coarse capacitors were
+re-centred on the extracted core (doc/loop.rst).
+
+6.6 Edge spread read before settling
+------------------------------------
+The vco_core bench read its periods from 30 ns, before the bias cell had
+settled (31 to 38 ns start-up), so the period drifted through the window and
+edge_spread read 15 to 91 ps. It now reads them from 80 ns.
