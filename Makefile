@@ -49,12 +49,13 @@ sim: rtl
 
 # Each block's shortest bench and the wake bench at the crossings, outside
 # sign-off. The table lands in build/crossings/spec/table.md.
-CROSSINGS       := slow_hot,fast_cold,fast_hot_low,passives_high,passives_low,typical_cold,typical_hot
+CROSSINGS        := slow_hot,fast_cold,fast_hot_low,passives_high,passives_low,typical_cold,typical_hot,between_codes
 CROSSING_BENCHES := wake bias shaper_duty amp_ac vco_free holdoff no_input
+CROSSING_JOBS    ?= 2
 
 crossings: rtl
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-		--samples 0 --out build/crossings
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings
 
 pending:
 	@cat signoff/pending
