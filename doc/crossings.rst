@@ -1,0 +1,272 @@
+.. =============================================================================
+.. crossings.rst   Corner crossings and the part between codes
+.. =============================================================================
+
+=========================
+Fatrill Corner Crossings
+=========================
+
+1. Crossings
+============
+
+Sign-off judges the macro at three corners (tt, ss_cold and ff_hot). The
+crossings combine process, supply, temperature and passive skews in ways that
+the specification's ranges allow but sign-off does not run. They are defined
+in ``crossings/crossings.toml``, which CI does not read, and each part carries
+the coarse code that the free-running rule gives it (section 2). The
+crossings are listed below.
+
+==============  ==================  ==========  ===========  ==============  ====
+Crossing        Process             Supply (V)  Temp. (C)    Passives        Code
+==============  ==================  ==========  ===========  ==============  ====
+slow_hot        ss                  1.62        85           high            3
+fast_cold       ff                  1.98        -40          low             0
+fast_hot_low    ff                  1.62        85           low             0
+passives_high   tt                  1.80        27           high            3
+passives_low    tt                  1.80        27           low             0
+typical_cold    tt                  1.80        -40          nominal         1
+typical_hot     tt                  1.80        85           nominal         1
+between_codes   0.443 toward ff     1.80        27           0.443 toward    0
+                                                             low
+==============  ==================  ==========  ===========  ==============  ====
+
+2. Coarse Codes
+===============
+
+A part's code is chosen once, from its free-running frequency at 27 C, as the
+code whose centre lies nearest 1.2 GHz. Each part was run with ``signoff sim
+crossings/crossings.toml vco_free --corner C --at temp=27 --samples 0``. The
+bench measures all four codes in one run at the centre of the fine control,
+so the code sweep needs no ``--at coarse``. The runs were made at commit
+b2cb8ce, and the part between codes at commit b6f56af with the make run of
+section 4. The bench and every cell that it simulates are the same at both
+commits. The table below gives the centres in GHz, with the chosen code
+marked by an asterisk.
+
+============================  ==============  ========  ========  ========  ========  ======
+Part at 27 C                  Crossings       Code 0    Code 1    Code 2    Code 3    Error
+============================  ==============  ========  ========  ========  ========  ======
+tt, 1.80 V, nominal           typical_cold,   0.9465    1.1994 *  1.3143    1.4378    -0.05 %
+                              typical_hot
+ss, 1.62 V, high              slow_hot        0.7377    0.9406    1.0364    1.1390 *  -5.1 %
+ff, 1.98 V, low               fast_cold       1.2474 *  1.5855    1.7390    1.9044    +3.9 %
+ff, 1.62 V, low               fast_hot_low    1.2608 *  1.5782    1.7164    1.8624    +5.1 %
+tt, 1.80 V, high              passives_high   0.7420    0.9537    1.0566    1.1701 *  -2.5 %
+tt, 1.80 V, low               passives_low    1.2458 *  1.5603    1.6969    1.8403    +3.8 %
+0.443 toward ff and low       between_codes   1.0681 *  1.3482    1.4734    1.6074    -11.0 %
+============================  ==============  ========  ========  ========  ========  ======
+
+Every provisional code in ``crossings/crossings.toml`` held. Apart from the
+tt part, each part sits 2.5 to 5.1 % from 1.2 GHz at 27 C, beyond the 2.5 %
+centring that the start-error budget allows. The ss and ff parts are those of ss_cold and
+ff_hot, whose codes were centred at -40 C and 85 C (Fatrill Loop Figures,
+section 2), while the rule chooses at 27 C. The centre also falls as the
+part warms. Code 3 of the ss part reads 1.1390 GHz at 27 C and 1.0851 GHz
+at 85 C (``vco_free`` at slow_hot), about -0.08 % per degree.
+
+3. Part Between Codes
+=====================
+
+The part between codes 0 and 1 is a fast part whose code 0 and code 1
+centres at 27 C lie either side of 1.2 GHz in equal ratio, so that either
+code leaves it half the widest step away. The rule then picks code 0, which
+is the nearer in hertz.
+
+The kit's continuous models write each process skew as the typical value
+plus ``corner_factor`` times the skew of the chosen corner, so a part between
+tt and ff is the ff corner with ``corner_factor`` between 0 and 1. That
+parameter cannot be set through signoff. signoff writes the kit's switches,
+``corner_factor`` among them, again after the deck's own parameters, and
+ngspice keeps the last definition of a parameter. ``--at corner_factor`` is
+refused because no deck uses it. A trial corner (not kept) that set
+``corner_factor = 0.5`` as a corner parameter gave the free-running
+frequencies of the full ff corner with low passives at 1.80 V (1.2545 GHz at
+code 0 in ``vco_free``), and its deck held ``.param corner_factor=1`` after
+the trial value.
+
+The ``between_codes`` corner therefore sets the kit's 74 ``sw_`` parameters
+of its ff transistor, low resistor and low capacitor files one by one. Each
+is the kit's typical value plus ``fast_skew`` times the kit's skew, so
+``fast_skew`` stands in for ``corner_factor`` (0 is tt with nominal
+passives, 1 is ff with low passives). Each expression carries a zero
+``AGAUSS`` term, because ngspice evaluates parameters that hold a random
+function after the plain ones, and a plain override then loses to the kit's
+own line wherever that line has a Monte Carlo term (the poly sheet
+resistance among them). In scratch operating-point runs of single devices,
+the form with the zero term reproduced ``corner_factor = 0.5`` in the nfet,
+pfet, poly resistor and MIM capacitor, and the plain form left the resistor
+at its ff value.
+
+Both ends were checked against the kit's own corners with ``amp_ac`` at
+commit b6f56af. Each pair below agrees in every figure that the bench
+prints.
+
+==============================================  ============  ===========  =======  ==========
+Run                                             Level (V)     Supply (uA)  Gain     Pole (MHz)
+==============================================  ============  ===========  =======  ==========
+``between_codes -D fast_skew=0``                1.2795        317.26       10.159   770.51
+``typical_hot --at temp=27`` (tt, nominal)      1.2795        317.26       10.159   770.51
+``between_codes -D fast_skew=1``                1.3137        354.86       9.4186   936.95
+``fast_cold --at vdd=1.8 --at temp=27`` (ff)    1.3137        354.86       9.4186   936.95
+==============================================  ============  ===========  =======  ==========
+
+The frequency moves with the skew. ``vco_free`` at 27 C gave code 0 and
+code 1 centres of 0.9465 and 1.1994 GHz for the tt part, which the check
+above shows to be ``fast_skew = 0``, then 1.0643 and 1.3434 GHz at 0.43 and
+1.2545 and 1.5777 GHz at 1 (both at commit fd5fe30). The last pair equals
+the trial corner above, which shows that ``corner_factor`` had no effect
+there. The part was placed at 0.443 by
+interpolating the logarithm of frequency, and reads 1.0681 and 1.3482 GHz
+there, whose geometric mean is 1.2000 GHz.
+
+4. Results
+==========
+
+The wake figures below come from ``make crossings`` at commit 17af6fa,
+whose first call is ``signoff sim crossings/crossings.toml wake --corner
+<all eight> --samples 0 -j 2 --at fref=1.2e9,1.14e9,1.26e9 --at full=0
+--out build/crossings``, on the schematic with every block biased by the
+macro's ``bias`` cell and the 0.6 V input. The VCO centres come from the
+make target's ``vco_free`` call at commit b6f56af, which was stopped after
+two crossings, the hold-off figures from the run named in section 6, and the
+loop figures from ``signoff sim
+crossings/crossings.toml loop_ac --corner
+between_codes,slow_hot,typical_cold,fast_cold --samples 0 -j 2`` at the same
+commit. The circuits and benches are the same at both commits. Each wake run
+lasts 280 ns, the static figure is read over the 40 ns before the input
+step, and "none" marks a figure that the run could not give.
+
+===========================  =========  ========  =========  ============  =============  ============  ============  ===========  =============
+Figure                       Limit      slow_hot  fast_cold  fast_hot_low  passives_high  passives_low  typical_cold  typical_hot  between_codes
+===========================  =========  ========  =========  ============  =============  ============  ============  ===========  =============
+Locked, 1.14 GHz             min 1      1         1          1             1              1             1             1            1
+Ready (ns), 1.14 GHz         max 150    93.0      83.0       143.0         93.0           93.0          93.0          93.0         83.0
+Settling (ps), 1.14 GHz      max 30     11.6      1.6        0.3           3.1            1.3           3.7           0.6          2.0
+Static error (ps), 1.14 GHz  -15 to 15  2.9       -2.3       -3.3          -1.4           -3.0          -2.9          1.0          4.8
+Swing (mV), 1.14 GHz         min 300    563       950        529           776            830           862           751          796
+Overshoot (%), 1.14 GHz      max 25     8.7       24.1       16.3          19.5           16.2          23.9          14.0         19.1
+Locked, 1.2 GHz              min 1      0         1          1             1              1             1             1            1
+Ready (ns), 1.2 GHz          max 150    none      83.0       103.0         93.1           83.0          83.0          93.1         113.0
+Settling (ps), 1.2 GHz       max 30     none      1.0        0.2           4.0            0.7           2.2           0.7          5.8
+Static error (ps), 1.2 GHz   -15 to 15  53.4      -0.9       2.8           1.7            -1.0          -1.5          3.4          6.5
+Swing (mV), 1.2 GHz          min 300    594       943        502           751            812           848           724          776
+Overshoot (%), 1.2 GHz       max 25     554.2     26.3       16.7          21.4           17.0          25.3          14.4         20.7
+Locked, 1.26 GHz             min 1      0         1          1             1              1             1             1            0
+Ready (ns), 1.26 GHz         max 150    none      73.0       103.0         103.0          73.0          83.1          123.0        none
+Settling (ps), 1.26 GHz      max 30     none      0.3        1.5           10.4           0.3           0.7           4.5          none
+Static error (ps), 1.26 GHz  -15 to 15  -19.9     1.2        7.1           3.7            2.3           1.6           5.7          32.9
+Swing (mV), 1.26 GHz         min 300    601       935        476           726            793           833           695          829
+Overshoot (%), 1.26 GHz      max 25     627.7     27.9       17.0          23.4           18.0          27.2          15.0         561.4
+Input stress (V), 1.2 GHz    max 1.98   1.46      1.78       1.46          1.62           1.61          1.62          1.62         1.62
+Power (mW), 1.2 GHz                     9.4       18.0       11.6          11.5           15.2          13.2          12.9         13.7
+VCO centre, own code (GHz)              1.0851    not run    not run       not run        not run       not run       not run      1.0681
+DC loop gain K (GHz/rad)                2.74      7.35       not run       not run        not run       6.71          not run      3.79
+Crossover (MHz)                         49.3      130.4      not run       not run        not run       114.5         not run      69.5
+Phase margin (deg)                      71.5      55.9       not run       not run        not run       58.2          not run      66.7
+Lock-in (MHz)                           55.4      157.6      not run       not run        not run       136.5         not run      80.6
+Hold-off (ns)                12 to 20   20.5      11.2       15.0          18.6           12.3          13.3          17.8         14.2
+Ready cleared by a slip      min 1      1         1          1             1              1             1             1            1
+===========================  =========  ========  =========  ============  =============  ============  ============  ===========  =============
+
+The centre of ``vco_free`` is the crossing's own code at its own supply and
+temperature. The bench reads eight periods between 45 and 57 ns, so it
+cannot measure below about 0.7 GHz. That left code 0 of slow_hot and the
+low end of the fine range of slow_hot and between_codes unmeasured. signoff
+voids a run with such a failed measurement (it did so for the trial at
+``fast_skew = 0.43``), and the centres in the table were printed before it.
+
+5. Failing Cases
+================
+
+No circuit was changed in this work, so each case below stands as found.
+
+The start error below is the distance from the input to the crossing's
+centre at its code and temperature, from ``vco_free``. The frequency that
+the VCO reached during a wake run was taken from that run's ``wake.dat``
+as the mean rate of its output edges over 20 ns windows (an analysis made
+for this section, not a bench figure).
+
+1. slow_hot does not lock at 1.2 or 1.26 GHz within the 280 ns run, so
+   ``locks``, ``lock_range``, ``ready_time``, ``static_phase``,
+   ``static_phase_range`` and ``loop_step`` fail there. Code 3 of this part
+   centres 1.0851 GHz at 85 C, so the start error is 115 MHz at 1.2 GHz and
+   175 MHz at 1.26 GHz, against a lock-in of 55.4 MHz from ``loop_ac``. The
+   lock-in is the lowest of the crossings run, because K falls to
+   2.74 GHz/rad (the loop budget asks for 3 GHz/rad or more) and the
+   crossover to 49 MHz. The start error exceeds the lock-in by 60 MHz at
+   1.2 GHz and 119 MHz at 1.26 GHz. The loop then acquires by slipping
+   cycles, and too slowly. At 1.2 GHz the VCO ran 113 MHz below the input
+   at 40 ns and 46 MHz below at 260 ns. At 1.26 GHz it ran 172 MHz below at
+   40 ns and 158 MHz below at 260 ns. At 1.14 GHz (55 MHz of start error)
+   it locks, with ``ready`` at 93 ns. At 1.2 GHz the whole start error
+   comes from the code, because the ss part is already 5.1 % slow at 27 C,
+   where its code is chosen, and a further 4.7 % slower at 85 C.
+
+2. between_codes does not lock at 1.26 GHz, so ``lock_range``,
+   ``ready_time``, ``static_phase_range`` and ``loop_step`` fail there.
+   Code 0 centres 1.0681 GHz, so the start error is 192 MHz, against a
+   lock-in of 80.6 MHz from ``loop_ac``. It exceeds the lock-in by
+   111 MHz. The largest start error that pulled in within the run is the
+   same part's at 1.2 GHz (132 MHz, 51 MHz beyond the lock-in). There the
+   VCO held 78 MHz below the input from 40 to 80 ns, slipped into lock and
+   raised ``ready`` at 113 ns. At 1.26 GHz the VCO ran 188 MHz below the
+   input at 60 to 80 ns and was still 109 MHz below at 260 ns, so the start
+   error exceeds the demonstrated pull-in by at least 60 MHz (45 %). At
+   1.14 GHz (72 MHz of start error) the part locks with ``ready`` at 83 ns.
+   A frequency-aided acquisition is the fix foreseen for this case.
+
+3. The step overshoot exceeds the 25 % of ``loop_step`` at both cold
+   crossings. fast_cold reads 26.3 % at 1.2 GHz and 27.9 % at 1.26 GHz,
+   and typical_cold 25.3 % and 27.2 %. The overshoot rises with the input
+   frequency at every crossing that locks (typical_cold 23.9, 25.3 and
+   27.2 % at 1.14, 1.2 and 1.26 GHz), and stays between 14 and 24 % at the
+   warm ones. ``loop_ac`` gives 58.2 degrees of margin at a 114.5 MHz
+   crossover at typical_cold and 55.9 degrees at 130.4 MHz at fast_cold,
+   against 65.1 degrees at 79.6 MHz at tt (Fatrill Loop Figures,
+   section 1). The detector gain rises to 1.04 and 1.13 V/rad (0.87 at tt),
+   the amplifier gain to 11.4 and 11.0, and Kvco to 567 and 589 MHz/V, so K
+   reaches 6.7 and 7.3 GHz/rad, 1.5 and 1.65 times that of tt. The margin
+   budget placed the highest crossover at ss_cold, and it does not cover tt
+   and ff transistors at -40 C. The crossover against the detector's delay
+   and the control poles limits the case. Holding the detector gain over
+   temperature, or budgeting the margin at -40 C for every process, would
+   address it.
+
+4. The hold-off misses its 12 to 20 ns window (``holdoff_window``) at two
+   crossings, reading 20.5 ns at slow_hot and 11.2 ns at fast_cold. It
+   grows with temperature (13.3 ns at typical_cold and 17.8 ns at
+   typical_hot) and with slow process and high passives. The refill through
+   the poly resistor against the skewed inverter's trip was centred over the
+   sign-off corners, where slow process comes with cold and fast process
+   with hot. At slow_hot and fast_cold the temperature drift adds to the
+   process spread instead. The window against that combined drift limits
+   the case, and the hold-off's temperature drift is the part left to
+   compensate.
+
+Two figures pass with little room. fast_hot_low raises ``ready`` at 143 ns
+at 1.14 GHz against the 150 ns limit, after the VCO started 59 MHz above the
+input and slipped until about 100 ns. fast_cold draws 18.0 mW at 1.98 V and
+-40 C, above the 18 mW that the specification gives for the typical corner
+alone.
+
+6. Runs Not Made
+================
+
+The runs below were not made, because the machine was shared and at most
+two simulations ran at a time. They stay open before the corners can count
+as closed.
+
+* ``no_input``, ``bias``, ``amp_ac`` and ``pd_curve`` at every crossing,
+  and ``shaper_duty`` at 50 % input duty (the make target's last two
+  calls). The stuck-input rows, the reference start-up and loop margin, the
+  detector's headroom and the shaped duty are therefore not checked at the
+  crossings. ``holdoff`` ran on its own with ``signoff sim
+  crossings/crossings.toml holdoff --corner <all eight> --samples 0 -j 2``
+  at commit b6f56af.
+* ``vco_free`` at fast_cold, fast_hot_low, passives_high, passives_low,
+  typical_cold and typical_hot at their own temperatures (section 2 gives
+  them at 27 C), and ``loop_ac`` at fast_hot_low, passives_high,
+  passives_low and typical_hot.
+* ``wake`` with the rail-to-rail input (``full = 1``), and the ``ripple``
+  and ``sleep`` benches, at every crossing.
+* Mismatch samples at any crossing.
