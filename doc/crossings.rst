@@ -56,12 +56,12 @@ tt, 1.80 V, low               passives_low    1.2458 *  1.5603    1.6969    1.84
 0.443 toward ff and low       between_codes   1.0681 *  1.3482    1.4734    1.6074    -11.0 %
 ============================  ==============  ========  ========  ========  ========  ======
 
-Every provisional code in ``crossings/crossings.toml`` held. Apart from the
-tt part, each part sits 2.5 to 5.1 % from 1.2 GHz at 27 C, beyond the 2.5 %
-centring that the start-error budget allows. The ss and ff parts are those of ss_cold and
-ff_hot, whose codes were centred at -40 C and 85 C (Fatrill Loop Figures,
-section 2), while the rule chooses at 27 C. The centre also falls as the
-part warms. Code 3 of the ss part reads 1.1390 GHz at 27 C and 1.0851 GHz
+Every provisional code in ``crossings/crossings.toml`` held. Apart from the tt
+part, each part sits 2.5 to 5.1 % from 1.2 GHz at 27 C, beyond the 2.5 %
+centring that the start-error budget allows. The ss and ff parts are those of
+ss_cold and ff_hot, whose codes were centred at -40 C and 85 C (Fatrill Loop
+Figures, section 2), while the rule chooses at 27 C. The centre also falls as
+the part warms. Code 3 of the ss part reads 1.1390 GHz at 27 C and 1.0851 GHz
 at 85 C (``vco_free`` at slow_hot), about -0.08 % per degree.
 
 3. Part Between Codes
@@ -110,31 +110,29 @@ Run                                             Level (V)     Supply (uA)  Gain 
 ``fast_cold --at vdd=1.8 --at temp=27`` (ff)    1.3137        354.86       9.4186   936.95
 ==============================================  ============  ===========  =======  ==========
 
-The frequency moves with the skew. ``vco_free`` at 27 C gave code 0 and
-code 1 centres of 0.9465 and 1.1994 GHz for the tt part, which the check
-above shows to be ``fast_skew = 0``, then 1.0643 and 1.3434 GHz at 0.43 and
-1.2545 and 1.5777 GHz at 1 (both at commit fd5fe30). The last pair equals
-the trial corner above, which shows that ``corner_factor`` had no effect
-there. The part was placed at 0.443 by
-interpolating the logarithm of frequency, and reads 1.0681 and 1.3482 GHz
-there, whose geometric mean is 1.2000 GHz.
+The frequency moves with the skew. ``vco_free`` at 27 C gave code 0 and code 1
+centres of 0.9465 and 1.1994 GHz for the tt part, which the check above shows
+to be ``fast_skew = 0``, then 1.0643 and 1.3434 GHz at 0.43 and 1.2545 and
+1.5777 GHz at 1 (both at commit fd5fe30). The last pair equals the trial corner
+above, which shows that ``corner_factor`` had no effect there. The part was
+placed at 0.443 by interpolating the logarithm of frequency, and reads 1.0681
+and 1.3482 GHz there, whose geometric mean is 1.2000 GHz.
 
 4. Results
 ==========
 
-The wake figures below come from ``make crossings`` at commit 17af6fa,
-whose first call is ``signoff sim crossings/crossings.toml wake --corner
-<all eight> --samples 0 -j 2 --at fref=1.2e9,1.14e9,1.26e9 --at full=0
---out build/crossings``, on the schematic with every block biased by the
-macro's ``bias`` cell and the 0.6 V input. The VCO centres come from the
-make target's ``vco_free`` call at commit b6f56af, which was stopped after
-two crossings, the hold-off figures from the run named in section 6, and the
-loop figures from ``signoff sim
-crossings/crossings.toml loop_ac --corner
+The wake figures below come from ``make crossings`` at commit 17af6fa, whose
+first call is ``signoff sim crossings/crossings.toml wake --corner <all eight>
+--samples 0 -j 2 --at fref=1.2e9,1.14e9,1.26e9 --at full=0 --out
+build/crossings``, on the schematic with every block biased by the macro's
+``bias`` cell and the 0.6 V input. The VCO centres come from the make target's
+``vco_free`` call at commit b6f56af, which was stopped after two crossings, the
+hold-off figures from the run named in section 6, and the loop figures from
+``signoff sim crossings/crossings.toml loop_ac --corner
 between_codes,slow_hot,typical_cold,fast_cold --samples 0 -j 2`` at the same
 commit. The circuits and benches are the same at both commits. Each wake run
-lasts 280 ns, the static figure is read over the 40 ns before the input
-step, and "none" marks a figure that the run could not give.
+lasts 280 ns, the static figure is read over the 40 ns before the input step,
+and "none" marks a figure that the run could not give.
 
 ===========================  =========  ========  =========  ============  =============  ============  ============  ===========  =============
 Figure                       Limit      slow_hot  fast_cold  fast_hot_low  passives_high  passives_low  typical_cold  typical_hot  between_codes
@@ -243,11 +241,11 @@ for this section, not a bench figure).
    the case, and the hold-off's temperature drift is the part left to
    compensate.
 
-Two figures pass with little room. fast_hot_low raises ``ready`` at 143 ns
-at 1.14 GHz against the 150 ns limit, after the VCO started 59 MHz above the
-input and slipped until about 100 ns. fast_cold draws 18.0 mW at 1.98 V and
--40 C, above the 18 mW that the specification gives for the typical corner
-alone.
+Two more figures sit close to a limit. fast_hot_low raises ``ready`` at
+143 ns at 1.14 GHz, 7 ns inside the 150 ns limit, after the VCO started
+59 MHz above the input and slipped until about 100 ns. fast_cold draws
+18.0 mW at 1.98 V and -40 C. The 18 mW row holds at the typical corner
+alone, so this is not a failure.
 
 6. Runs Not Made
 ================
