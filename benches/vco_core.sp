@@ -31,8 +31,8 @@ Xlatch vdd 0 nbias en ref_p ref_n out_p out_n q_p q_n f_p f_n lock_latch
 Xbuf   vdd 0 nbias out_p out_n buf_p buf_n out_buffer
 Cbufp  buf_p  0      100f
 Cbufn  buf_n  0      100f
-Cwp    out_p  0      5f
-Cwn    out_n  0      5f
+Cwp    out_p  0      5f   $ wire estimate
+Cwn    out_n  0      5f   $ wire estimate
 
 .save v(out_p) v(out_n)
 .option klu

@@ -47,13 +47,14 @@ Cwn    out_n  0      5f   $ wire estimate
 
 .save v(out_p) v(out_n) v(vc_p) v(vc_n) v(xvco.sense)
 .option klu
-.tran 10p 57n 0 10p
+.tran 10p 75n 0 10p
 
 .control
 set num_threads=1
 
 * Results live in the constant plot, because every run makes a new plot.
-* The bias starts in about 20 ns, and eight periods are read after 45 ns.
+* The bias settles up to 40 ns after en rises at 5 ns. Periods read from
+* 45 ns came out 0.2 % slow at ss_cold, so eight periods are read from 60 ns.
 let freqs = vector(4)
 let tune  = vector(4)
 let drive = vector(4)
@@ -68,19 +69,19 @@ while k lt 4
   reset
   run
   let vd = v(out_p)-v(out_n)
-  meas tran ta when vd=0 rise=1 td=45n > /dev/null
-  meas tran tb when vd=0 rise=9 td=45n > /dev/null
+  meas tran ta when vd=0 rise=1 td=60n > /dev/null
+  meas tran tb when vd=0 rise=9 td=60n > /dev/null
   let freqs[k] = 8/(tb-ta)/1e9
   let fk = freqs[k]
   echo "f_ghz_code$&k = $&fk"
   if k eq corner_code
-    meas tran vmax max vd from=45n to=57n > /dev/null
-    meas tran vmin min vd from=45n to=57n > /dev/null
+    meas tran vmax max vd from=60n to=75n > /dev/null
+    meas tran vmin min vd from=60n to=75n > /dev/null
     let swing_mv = (vmax-vmin)*1000
     let v90 = 0.9*vmax
     meas tran tstart when vd=v90 rise=1 td=5n > /dev/null
     let start_ns = tstart*1e9-5
-    meas tran vsense find v(xvco.sense) at=44n > /dev/null
+    meas tran vsense find v(xvco.sense) at=59n > /dev/null
     echo "swing_mv = $&swing_mv"
     echo "kick_sense_v = $&vsense"
     echo "start_ns = $&start_ns"
@@ -100,12 +101,12 @@ while k lt 4
   reset
   run
   let vd = v(out_p)-v(out_n)
-  meas tran ta when vd=0 rise=1 td=45n > /dev/null
-  meas tran tb when vd=0 rise=9 td=45n > /dev/null
+  meas tran ta when vd=0 rise=1 td=60n > /dev/null
+  meas tran tb when vd=0 rise=9 td=60n > /dev/null
   let tune[k] = 8/(tb-ta)
   if k lt 2
     let vcd = v(vc_p)-v(vc_n)
-    meas tran vck avg vcd from=45n to=57n > /dev/null
+    meas tran vck avg vcd from=60n to=75n > /dev/null
     let drive[k] = vck
   end
   let k = k + 1
