@@ -62,7 +62,7 @@ XM1d   ring1_p  ring1_n  cc1     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=
 XM1t   src1     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=15    l=1    ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA fixed, keeps the latch from winning
 XM1f   src1     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
 XM1s   cc1      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
-XC1p   ring1_p  vss      sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11  $ sets code 3 at 1.2 GHz at ss_cold
+XC1p   ring1_p  vss      sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87  $ sets code 3 at 1.2 GHz at ss_cold
 XC1p1  ring1_p  bot1p1   sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58  $ code 0, sets 1.2 GHz at ff_hot
 XS1p1  bot1p1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
 XC1p2  ring1_p  bot1p2   sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24  $ codes 0 and 1, sets 1.2 GHz at tt
@@ -70,7 +70,7 @@ XS1p2  bot1p2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC1p3  ring1_p  bot1p3   sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09  $ codes 0 to 2, even steps
 XS1p3  bot1p3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK1p   ring1_p  kick     sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick
-XC1n   ring1_n  vss      sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11  $ sets code 3 at 1.2 GHz at ss_cold
+XC1n   ring1_n  vss      sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87  $ sets code 3 at 1.2 GHz at ss_cold
 XC1n1  ring1_n  bot1n1   sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58  $ code 0, sets 1.2 GHz at ff_hot
 XS1n1  bot1n1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
 XC1n2  ring1_n  bot1n2   sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24  $ codes 0 and 1, sets 1.2 GHz at tt
@@ -92,7 +92,7 @@ XM2d   ring2_p  ring2_n  cc2     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=
 XM2t   src2     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=15    l=1    ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA fixed, keeps the latch from winning
 XM2f   src2     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
 XM2s   cc2      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
-XC2p   ring2_p  vss      sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11  $ sets code 3 at 1.2 GHz at ss_cold
+XC2p   ring2_p  vss      sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87  $ sets code 3 at 1.2 GHz at ss_cold
 XC2p1  ring2_p  bot2p1   sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58  $ code 0, sets 1.2 GHz at ff_hot
 XS2p1  bot2p1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
 XC2p2  ring2_p  bot2p2   sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24  $ codes 0 and 1, sets 1.2 GHz at tt
@@ -100,7 +100,7 @@ XS2p2  bot2p2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC2p3  ring2_p  bot2p3   sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09  $ codes 0 to 2, even steps
 XS2p3  bot2p3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK2p   ring2_p  vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick dummy
-XC2n   ring2_n  vss      sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11  $ sets code 3 at 1.2 GHz at ss_cold
+XC2n   ring2_n  vss      sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87  $ sets code 3 at 1.2 GHz at ss_cold
 XC2n1  ring2_n  bot2n1   sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58  $ code 0, sets 1.2 GHz at ff_hot
 XS2n1  bot2n1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
 XC2n2  ring2_n  bot2n2   sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24  $ codes 0 and 1, sets 1.2 GHz at tt
@@ -122,7 +122,7 @@ XM3d   ring3_p  ring3_n  cc3     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=
 XM3t   src3     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=15    l=1    ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA fixed, keeps the latch from winning
 XM3f   src3     g_fast   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
 XM3s   cc3      g_slow   vss     vss  sky130_fd_pr__nfet_01v8 w=2.25  l=0.3  ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ 75 uA at centre, short for a fast mirror
-XC3p   ring3_p  vss      sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11  $ sets code 3 at 1.2 GHz at ss_cold
+XC3p   ring3_p  vss      sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87  $ sets code 3 at 1.2 GHz at ss_cold
 XC3p1  ring3_p  bot3p1   sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58  $ code 0, sets 1.2 GHz at ff_hot
 XS3p1  bot3p1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
 XC3p2  ring3_p  bot3p2   sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24  $ codes 0 and 1, sets 1.2 GHz at tt
@@ -130,7 +130,7 @@ XS3p2  bot3p2   sel2     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=
 XC3p3  ring3_p  bot3p3   sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09  $ codes 0 to 2, even steps
 XS3p3  bot3p3   sel3     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ long channel, leaks little
 XK3p   ring3_p  vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kick dummy
-XC3n   ring3_n  vss      sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11  $ sets code 3 at 1.2 GHz at ss_cold
+XC3n   ring3_n  vss      sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87  $ sets code 3 at 1.2 GHz at ss_cold
 XC3n1  ring3_n  bot3n1   sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58  $ code 0, sets 1.2 GHz at ff_hot
 XS3n1  bot3n1   sel1     vss     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long channel, leaks little
 XC3n2  ring3_n  bot3n2   sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24  $ codes 0 and 1, sets 1.2 GHz at tt

@@ -54,7 +54,7 @@ RES = {
 
 # cap_mim_m3_1 side
 CAP = {
-    "fix":  7.11,
+    "fix":  6.87,
     "c1":   5.58,
     "c2":   3.24,
     "c3":   3.09,
@@ -389,10 +389,12 @@ GLOBAL_Y = {net: TAIL_TOP + 1.95 + k * 0.9
             for k, net in enumerate(("g_fast", "shield_g", "g_slow", "shield", "sum_x", "sum_y"))}
 PAIR_TOP = band_top(GLOBAL_Y["sum_y"] + 0.7, PAIR_W, 4)
 CHANNEL_Y = PAIR_TOP + 2.55
-CHANNEL_PITCH = 2.0
-# Ring tracks in order of phase, 60 degrees apart, so that no two neighbours
-# swing against each other; a shield at each edge.
-CHANNEL_ORDER = ["vss", "ring1_p", "ring2_n", "ring3_p", "ring1_n", "ring2_p", "ring3_n", "vss"]
+CHANNEL_PITCH = 1.0
+# Every ring track has a vss shield on each side. Without them the two outer
+# tracks, which have one moving neighbour where the others have two, set a
+# different stage delay and spread the output periods by 6 ps over a ring cycle.
+CHANNEL_ORDER = ["vss", "ring1_p", "vss", "ring2_n", "vss", "ring3_p", "vss", "ring1_n", "vss", "ring2_p", "vss",
+                 "ring3_n", "vss"]
 CHANNEL_TOP = CHANNEL_Y + (len(CHANNEL_ORDER) - 1) * CHANNEL_PITCH
 STUB_Y = CHANNEL_TOP + 0.5
 VDD_Y = CHANNEL_TOP + 1.0
