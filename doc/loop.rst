@@ -61,19 +61,24 @@ the detector itself.
 
 The free-running frequency at the centre of the fine control, for each code
 at each corner, comes from ``signoff sim signoff/fatrill.toml vco_free
---corner C`` at commit 7d0374f. The corner's own code is marked with an
-asterisk. Each sign-off corner's code centres 1.2 GHz within 0.5 %. The step
-from code 0 to code 1 is 25 to 28 %, set by the locked code map, and the
-later steps are 9 to 10 %.
+--corner C`` at commit 20b2f63, on the drawn core's extraction. The corner's
+own code is marked with an asterisk. Each sign-off corner's code centres
+1.2 GHz within 0.6 %. The step from code 0 to code 1 is 20.7 to 23.8 %, set
+by the locked code map, and the later steps are 6.8 to 8.9 %.
 
 ======  ==========  ==========  ==========
 Code    tt (GHz)    ss_cold     ff_hot
 ======  ==========  ==========  ==========
-0       0.946       0.772       1.2035 *
-1       1.2027 *    0.991       1.507
-2       1.321       1.093       1.640
-3       1.448       1.2055 *    1.780
+0       0.9810      0.8250      1.1988 *
+1       1.1987 *    1.0210      1.4471
+2       1.2966      1.1121      1.5536
+3       1.3943      1.2070 *    1.6591
 ======  ==========  ==========  ==========
+
+On the drawn core the same runs give Kvco of 532, 592 and 493 MHz/V and a
+control pole of 1345, 1354 and 1299 MHz at tt, ss_cold and ff_hot, and a
+fine range of 0.733 to 1.919 GHz at tt. The loop figures of section 1 were
+taken on the schematic core before it was drawn.
 
 3. Static Error under Mismatch
 ==============================
