@@ -16,11 +16,14 @@ Cwvb   vbi      vss      5f  $ wire estimate
 * ------------------------------------------------------------------------------
 * Input coupling
 * ------------------------------------------------------------------------------
+* in_b carries the same capacitance as in_a, so that the first pair's
+* gate-drain kicks land equally on both gates and give no duty offset.
 XCc    clk_in   in_a     sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF coupling
 XCa    in_a     vss      sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF, attenuation near 0.45 with the gate
 XRia   vbi      in_a     vss     sky130_fd_pr__res_high_po w=0.35 l=13.08  $ 14k, 4.7 ns coupling
-XRib   trim     in_b     vss     sky130_fd_pr__res_high_po w=0.35 l=13.08  $ 14k, matches XRia
-XCib   in_b     vss      sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 20 fF, pole well above the loop
+XRib   vbi      in_b     vss     sky130_fd_pr__res_high_po w=0.35 l=13.08  $ 14k, matches XRia
+XCib   in_b     vss      sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ matches XCc
+XCib2  in_b     vss      sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ matches XCa
 Cwa    in_a     vss      5f  $ wire estimate
 Cwb    in_b     vss      5f  $ wire estimate
 Cwci   clk_in   vss      10f  $ wire estimate
@@ -54,9 +57,18 @@ XR2p   top2     lim2_p   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 
 XR2n   top2     lim2_n   vss     sky130_fd_pr__res_high_po w=0.69 l=3.13  $ 2k, 0.6 V swing
 XM2a   lim2_n   lim1_p   src2    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ ring input pair
 XM2b   lim2_p   lim1_n   src2    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ ring input pair
-XM2t   src2     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=30 l=1    ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 300 uA like a ring stage
+XM2t   src2     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=24 l=1    ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 240 uA, with the trim tail 300 uA like a ring stage
 XC2p   lim2_p   vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ slows the driver's input towards the ring's
 XC2n   lim2_n   vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ slows the driver's input towards the ring's
+
+* duty trim
+* The trim pair steers part of the stage's current between its loads. Here
+* the edges are set by the stage's current and load, not by the input, so
+* the duty loop's gain is the same for a 0.6 V and a rail-to-rail input.
+XMta   lim2_p   trim     tsrc    vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short for gm
+XMtb   lim2_n   vbi      tsrc    vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ no trim at trim = vbi, the preset
+XMtt   tsrc     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 60 uA
+Cwts   tsrc     vss      2f  $ wire estimate
 Cw2p   lim2_p   vss      5f  $ wire estimate
 Cw2n   lim2_n   vss      5f  $ wire estimate
 
@@ -86,10 +98,12 @@ Cd4n   hold_n   vss      3f  $ wire estimate
 * Edge combining
 * ------------------------------------------------------------------------------
 * One pair switches and two are held opposite, so each common-gate device
-* carries I to 2I as in the VCO.
+* carries I to 2I as in the VCO. The switched tail is 0.86 of the VCO's,
+* because the VCO's pairs, driven from the slow ring edges, never steer
+* fully and its output swing is 0.86 of full.
 XM5x   sum_x    drv_p    st5     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
 XM5y   sum_y    drv_n    st5     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
-XM5u   st5      nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=25 l=1    ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 250 uA
+XM5u   st5      nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=21.5 l=1  ad=6.235 as=6.235 pd=43.58 ps=43.58  $ 215 uA, swing as the VCO's
 XM6x   sum_x    hold_p   st6     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to x
 XM6y   sum_y    hold_n   st6     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ held to x
 XM6u   st6      nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=25 l=1    ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 250 uA
@@ -115,33 +129,32 @@ Cwon   ref_n    vss      5f  $ wire estimate
 * ------------------------------------------------------------------------------
 * ref rises and falls with different shapes, so its mean is not its duty.
 * A small pair switches its whole tail on the crossings of ref, and its
-* loads average the steered current over 20 ns.
+* loads average the steered current over 10 ns.
 XMsa   sns_n    ref_p    ssrc    vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small load on ref, steers fully within 0.1 V
 XMsb   sns_p    ref_n    ssrc    vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMsa
 XMst   ssrc     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
 XRsp   vdd      sns_p    vss     sky130_fd_pr__res_high_po w=0.35 l=61.22  $ 62k, 25 mV per 1 % of duty, level vdd-0.62 V
 XRsn   vdd      sns_n    vss     sky130_fd_pr__res_high_po w=0.35 l=61.22  $ matches XRsp
-XCsp   sns_p    vss      sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ 320 fF, 20 ns
-XCsn   sns_n    vss      sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ 320 fF, 20 ns
+XCsp   sns_p    vss      sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9  $ 160 fF, 10 ns
+XCsn   sns_n    vss      sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9  $ 160 fF, 10 ns
 Cwsp   sns_p    vss      3f  $ wire estimate
 Cwsn   sns_n    vss      3f  $ wire estimate
 
 * ------------------------------------------------------------------------------
 * Duty loop
 * ------------------------------------------------------------------------------
-* The amplifier integrates sns_p-sns_n onto trim, which sets the reference
-* gate in_b through XRib. While en is low, trim is held at vbi so that the
-* loop wakes with no trim. trim sits near vbi and dm about 0.4 V lower. XRls
-* lifts the mirror's input drain by most of that, and the sense above has a
-* large swing, so that what remains gives little duty error.
+* The amplifier integrates sns_p-sns_n onto trim. While en is low, trim is
+* held at vbi so that the loop wakes with no trim. trim sits about 0.5 V
+* above dm. XRls lifts the mirror's input drain above dm, which cut the duty
+* error at tt from 0.32 to 0.13 %.
 XMda   dm       sns_p    dt      vss  sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for gain
 XMdb   trim     sns_n    dt      vss  sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMda
-XMdt   dt       nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
+XMdt   dt       nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA
 XMdm   dmd      dm       vdd     vdd  sky130_fd_pr__pfet_01v8 w=32 l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58  $ wide for low Vsg at 1.62 V
-XRls   dmd      dm       vss     sky130_fd_pr__res_high_po w=0.35 l=29.1  $ 30k, lifts dmd 0.3 V towards trim
+XRls   dmd      dm       vss     sky130_fd_pr__res_high_po w=0.35 l=38.8  $ 40k, 0.8 V at 20 uA
 XMdo   trim     dm       vdd     vdd  sky130_fd_pr__pfet_01v8 w=32 l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matches XMdm
-XRz    trim     zmid     vss     sky130_fd_pr__res_high_po w=0.35 l=9.06  $ 10k, zero on the 20 ns pole
-XCint  zmid     vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF, crossover near 40 MHz with a 0.6 V input
+XRz    trim     zmid     vss     sky130_fd_pr__res_high_po w=0.35 l=15.2  $ 16k, zero on the 10 ns sense pole
+XCint  zmid     vss      sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF, crossover near 40 MHz at tt
 XMps   trim     en       vbi     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ presets trim while en is low
 Cwtr   trim     vss      3f  $ wire estimate
 .ends shaper
