@@ -145,8 +145,8 @@ Cwsn   sns_n    vss      3f  $ wire estimate
 * ------------------------------------------------------------------------------
 * The amplifier integrates sns_p-sns_n onto trim. While en is low, trim is
 * held at vbi so that the loop wakes with no trim. trim sits about 0.5 V
-* above dm. XRls lifts the mirror's input drain above dm, which cut the duty
-* error at tt from 0.32 to 0.13 %.
+* above dm. XRls lifts the mirror's input drain above dm, so that the
+* mirror's two drains sit closer and the systematic offset is smaller.
 XMda   dm       sns_p    dt      vss  sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for gain
 XMdb   trim     sns_n    dt      vss  sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMda
 XMdt   dt       nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA
