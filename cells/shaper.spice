@@ -19,11 +19,11 @@ Cwvb   vbi      vss      5f  $ wire estimate
 * in_b carries the same capacitance as in_a, so that the first pair's
 * gate-drain kicks land equally on both gates and give no duty offset.
 XCc    clk_in   in_a     sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF coupling
-XCa    in_a     vss      sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF, attenuation near 0.45 with the gate
+XCa    in_a     vss      sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6  $ 280 fF, attenuation near 0.36 with the gate
 XRia   vbi      in_a     vss     sky130_fd_pr__res_high_po w=0.35 l=13.08  $ 14k, 4.7 ns coupling
 XRib   vbi      in_b     vss     sky130_fd_pr__res_high_po w=0.35 l=13.08  $ 14k, matches XRia
 XCib   in_b     vss      sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ matches XCc
-XCib2  in_b     vss      sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ matches XCa
+XCib2  in_b     vss      sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6  $ matches XCa
 Cwa    in_a     vss      5f  $ wire estimate
 Cwb    in_b     vss      5f  $ wire estimate
 Cwci   clk_in   vss      10f  $ wire estimate

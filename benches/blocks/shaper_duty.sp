@@ -43,7 +43,7 @@ Rclk   clk_s   clk_in   200
 * The clock runs from t = 0, so the coupled gate and the bias divider start
 * from their running levels to show the powered-down stress without a
 * start-up step.
-.ic v(xshp.vbi) = {0.6154*vdd} v(xshp.in_a) = {0.6154*vdd - 0.45*amp*duty/100}
+.ic v(xshp.vbi) = {0.6154*vdd} v(xshp.in_a) = {0.6154*vdd - 0.36*amp*duty/100}
 
 * VCO side of the detector and latch, CML levels in quadrature
 Vvp    vp_s    0        pulse({vdd-0.6} {vdd-0.3} {1n+period/4} {tedge} {tedge} {period/2-tedge} {period})
