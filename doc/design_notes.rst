@@ -374,3 +374,79 @@ re-centred on the extracted core (doc/loop.rst).
 The vco_core bench read its periods from 30 ns, before the bias cell had
 settled (31 to 38 ns start-up), so the period drifted through the window and
 edge_spread read 15 to 91 ps. It now reads them from 80 ns.
+
+7. Shaper on the Real Bias
+==========================
+
+7.1 Duty loop too slow for a rail-to-rail input
+-----------------------------------------------
+The first duty loop trimmed the first pair's reference gate, so its gain
+followed the input's amplitude. A rail-to-rail input left it crossing at
+8 MHz, still unsettled when the duty was read, and ss_cold read 49.1 %
+(shaper_duty bench). The loop now trims a small pair across the second
+limiter's loads, where the edges are set by that stage's current and load,
+and its crossover is 35 to 43 MHz at tt for either input. The sense filter,
+the integrator and the amplifier's tail were made faster so that it settles
+inside the 40 ns acquisition slot. A first trim pair of w=4 l=0.5 at 40 uA
+was about 4.4 times too slow (52.4 and 53.2 % at ss_cold).
+
+7.2 Stress from a clock that starts after a long low
+----------------------------------------------------
+At ff_hot the sleep bench and a rail-to-rail wake run read 2.17 V across the
+input path. A clock that starts after a long low steps the coupled gate from
+its bias by the whole attenuated swing, and at 0.615 of vdd plus 0.46 of the
+swing the gate reached 2.17 V. The attenuation is now 0.36 (280 fF to vss),
+and ``in_b`` carries the same capacitors, so the pair's gate-drain kicks
+cancel (1.93 V in the sleep bench at ff_hot).
+
+7.3 Shaper's swing above the VCO's
+----------------------------------
+The first shaper's output swing was 1.16 to 1.18 times the VCO's, because
+the VCO's steering pairs never steer fully. The shaper's switched combining
+tail is now 0.86 of the VCO's (swing ratio 0.97 to 1.03, vco_edge and
+shaper_duty benches).
+
+8. Drawn Core in the Loop
+=========================
+
+8.1 Coarse segments behind their switches
+-----------------------------------------
+The first re-centring on the extracted core overshot by 2.7 to 5 % at the
+three corners, because each capacitor was fitted to the slope of the
+switched steps. A segment behind its 0.5 um switch counts about 0.78 of a
+fixed capacitor, and the second pass used separate slopes.
+
+8.2 Edge spread from the channel's outer tracks
+-----------------------------------------------
+With the ring outputs equal in total capacitance, edge_spread still read
+6.44 ps at tt (periods of 836.7, 833.4 and 830.4 ps). The two outer channel
+tracks carried 17.5 fF to the vss edge shield, while the four inner ones
+carried 13.7 fF plus a second ring track switching 60 degrees apart, so the
+stages were loaded differently. A vss shield on both sides of every track
+gives each ring output the same neighbours (2.7 to 3.8 ps at the three
+corners), and the fixed capacitor was trimmed for the shields.
+
+8.3 Free-running window
+-----------------------
+vco_free read code 0 at ss_cold as 0 GHz on the extracted core, because a
+57 ns run could not hold its periods at 0.8 GHz after 45 ns, and the failed
+measure left zero. The run is now 75 ns, read from 60 ns, after the bias has
+settled.
+
+9. Crossings
+============
+
+9.1 Between codes as a kit corner
+---------------------------------
+The part between codes could not be made with the kit's ``corner_factor``,
+because signoff writes ``.param corner_factor=1`` after the deck's own
+parameters and ngspice keeps the last definition (a trial at 0.5 gave the
+full fast frequencies). The crossing sets each of the kit's 74 ``sw_``
+parameters to its tt value plus a fraction of its skew instead, each with a
+zero ``AGAUSS`` term, since a plain override loses to the kit's own line
+wherever that line has a Monte Carlo term.
+
+9.2 A sweep on the command line
+-------------------------------
+``--at`` on ``signoff sim`` replaces a row's own sweep rather than adding to
+it, so the crossings' wake call names its three input frequencies.
