@@ -80,7 +80,9 @@ transconductance. A kick pulls the output up while ``nbias`` is below its
 trip point, and the core's start-up was made stronger (31.6, 37.8 and
 31.4 ns at tt, ss_cold and ff_hot, bias bench). The loop then rang with
 about 50 degrees of margin; a series resistor on the compensation MIM adds a
-zero near the ``nbias`` pole (54 to 63 degrees).
+zero near the ``nbias`` pole (54 to 63 degrees). The loop gain is taken
+through a 0 V source between the amplifier's output and the driver's gate
+(``Vloop``), which is a wire in the circuit and must be drawn as one.
 
 1.9 Bias leakage and current
 ----------------------------

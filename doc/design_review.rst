@@ -193,7 +193,8 @@ named in the README, on the schematic.
      - serious
      - Divider-biased input and a duty loop.
      - Row ``shaped_duty`` (45, 50 and 55 % input, 0.6 V and rail to rail)
-       and ``duty_loop_margin`` in the CI run.
+       and ``duty_loop_margin`` in the CI run; worst duty error 0.44 % at
+       ss_cold (shaper_duty runs at commit e0ce7c0).
    * - C5
      - A rail-to-rail input drove the coupled gate to 3.74 V powered down,
        and the sleep figure passed by being negative.
@@ -218,8 +219,11 @@ named in the README, on the schematic.
      - Slow and hot never locked, fast and cold slipped for 110 ns.
      - serious
      - Crossings run outside CI with the code the free-running rule gives.
-     - ``make crossings`` (doc/crossings.rst once it is written); the case
-       between codes is open in ``signoff/pending``.
+     - ``make crossings`` (doc/crossings.rst, on the schematic core): slow
+       and hot does not lock, the part between codes does not lock at
+       1.26 GHz, the cold crossings overshoot by 25.3 to 27.9 %, and the
+       hold-off leaves its window at slow and hot and at fast and cold.
+       Each is listed in ``signoff/pending`` with its analysis.
    * - C8
      - The control pair was in triode at ss_cold, and the amplifier's
        output dipped below its range at wake.
