@@ -453,6 +453,29 @@ def reach(c, row, net, x):
     c.wire("met2", min(x1, x), y, max(x2, x), y)
 
 
+def load_array(canvas, centre, load_name, common_name, pitch):
+    """Two loads either side of their common resistor, dummies at the ends.
+
+    The loads' tops join the common resistor's top, and the dummies and the
+    common resistor's foot go to the vdd rail. Returns the heads.
+    """
+    width, load = RES[load_name]
+    common = RES[common_name][1]
+    x0 = centre - 2 * pitch - width / 2
+    heads = resistor_row(canvas, x0, LOAD_Y, width, [load, load, common, load, load], pitch, align_top=True)
+    top_y = heads[1][1][1]
+    canvas.wire("met1", heads[1][1][0], top_y, heads[3][1][0], top_y, 0.37)
+    for index in (0, 4):
+        (bx, by), (tx, ty) = heads[index]
+        canvas.wire("met1", bx, by, tx, ty, 0.37)
+        canvas.stack(bx, by, "met1", "met2")
+        canvas.wire("met2", bx, by, bx, VDD_Y)
+    bx, by = heads[2][0]
+    canvas.stack(bx, by, "met1", "met2")
+    canvas.wire("met2", bx, by, bx, VDD_Y)
+    return heads
+
+
 def stage(c, bands, x, k):
     """One ring stage with its driver and steering pair, origin x."""
     prev = 3 if k == 1 else k - 1
@@ -559,21 +582,8 @@ def stage(c, bands, x, k):
     pins["channel_x"] = sorted(list(in_x.values()) + list(out_x.values()))
 
     # ring loads, common resistor in the middle
-    width, load = RES["rl"]
-    common = RES["rc"][1]
     pitch = offset
-    x0 = middle - 2 * pitch - width / 2
-    heads = resistor_row(c, x0, LOAD_Y, width, [load, load, common, load, load], pitch, align_top=True)
-    top_y = heads[1][1][1]
-    c.wire("met1", heads[1][1][0], top_y, heads[3][1][0], top_y, 0.37)
-    for index in (0, 4):
-        (bx, by), (tx, ty) = heads[index]
-        c.wire("met1", bx, by, tx, ty, 0.37)
-        c.stack(bx, by, "met1", "met2")
-        c.wire("met2", bx, by, bx, VDD_Y)
-    bx, by = heads[2][0]
-    c.stack(bx, by, "met1", "met2")
-    c.wire("met2", bx, by, bx, VDD_Y)
+    heads = load_array(c, middle, "rl", "rc", pitch)
     for net, index in ((ring_p, 1), (ring_n, 3)):
         xs = out_x[net]
         bx, by = heads[index][0]
@@ -582,20 +592,7 @@ def stage(c, bands, x, k):
         c.stack(xs, channel_y(CHANNEL_ORDER.index(net)), "met3", "met4")
 
     # driver loads
-    width, load = RES["dl"]
-    common = RES["dc"][1]
-    centre = steer.x0 - 0.3
-    x0 = centre - 2 * pitch - width / 2
-    dheads = resistor_row(c, x0, LOAD_Y, width, [load, load, common, load, load], pitch, align_top=True)
-    c.wire("met1", dheads[1][1][0], dheads[1][1][1], dheads[3][1][0], dheads[3][1][1], 0.37)
-    for index in (0, 4):
-        (bx, by), (tx, ty) = dheads[index]
-        c.wire("met1", bx, by, tx, ty, 0.37)
-        c.stack(bx, by, "met1", "met2")
-        c.wire("met2", bx, by, bx, VDD_Y)
-    bx, by = dheads[2][0]
-    c.stack(bx, by, "met1", "met2")
-    c.wire("met2", bx, by, bx, VDD_Y)
+    dheads = load_array(c, steer.x0 - 0.3, "dl", "dc", pitch)
     for net, index in ((drv_p, 1), (drv_n, 3)):
         hx, hy = dheads[index][0]
         xs = drive_x[net]
@@ -714,6 +711,40 @@ class Columns:
                 self.canvas.wire("met3", self.x[net], min(ys), self.x[net], max(ys))
 
 
+def split_pair(pair, x, name, nets_a, nets_b, tracks):
+    """Two devices on separate sources as four islands in ABBA order.
+
+    nets_a and nets_b are (source, drain, gate) of each device; the outer
+    islands carry the end dummies. Returns the islands.
+    """
+    wf, length, count = fingers(name, 2)
+    half = count // 2
+    gates = [nets_a[2], nets_b[2]]
+    islands = []
+    for index, (source, drain, gate) in enumerate([nets_a, nets_b, nets_b, nets_a]):
+        sequence = [source]
+        for finger in range(half):
+            sequence += [gate, drain if finger % 2 == 0 else source]
+        if index == 0:
+            sequence = [source, None] + sequence
+        if index == 3:
+            sequence = sequence + [None, source]
+        row = Row(pair, x, length, wf, sequence, gates, tracks, "vss")
+        islands.append(row)
+        x = row.x1 + 0.8
+    return islands
+
+
+def join_islands(pair, islands, tracks, gates):
+    """Join the islands' tracks and gate buses along the band."""
+    for index, net in enumerate(tracks):
+        pair.join_track(index, islands[0].region_x(0), islands[-1].region_x(len(islands[-1].regions) - 1))
+    for index, net in enumerate(gates):
+        left = min(row.bus_span(net)[0] for row in islands if net in row.bus_x)
+        right = max(row.bus_span(net)[1] for row in islands if net in row.bus_x)
+        pair.join_bus(index, left, right)
+
+
 def left_block(c, bands, columns):
     """Control pair and mirrors, coarse decode and kick, left of stage 1."""
     tail, pair = bands["tail"], bands["pair"]
@@ -733,29 +764,9 @@ def left_block(c, bands, columns):
         columns.tap(net, x2, y, "met2")
 
     # control pair, islands in ABBA order
-    wf, length, count = fingers("ca", 2)
-    half = count // 2
     tracks = ["ctl_sa", "ctl_a", "ctl_sb", "ctl_b"]
-    islands = []
-    x = 0.5
-    for index, (source, drain, gate) in enumerate([("ctl_sa", "ctl_a", "vc_p"), ("ctl_sb", "ctl_b", "vc_n"),
-                                                   ("ctl_sb", "ctl_b", "vc_n"), ("ctl_sa", "ctl_a", "vc_p")]):
-        sequence = [source]
-        for finger in range(half):
-            sequence += [gate, drain if finger % 2 == 0 else source]
-        if index == 0:
-            sequence = [source, None] + sequence
-        if index == 3:
-            sequence = sequence + [None, source]
-        row = Row(pair, x, length, wf, sequence, ["vc_p", "vc_n"], tracks, "vss")
-        islands.append(row)
-        x = row.x1 + 0.8
-    for index, net in enumerate(tracks):
-        pair.join_track(index, islands[0].region_x(0), islands[-1].region_x(len(islands[-1].regions) - 1))
-    for index, net in enumerate(("vc_p", "vc_n")):
-        left = min(row.bus_span(net)[0] for row in islands if net in row.bus_x)
-        right = max(row.bus_span(net)[1] for row in islands if net in row.bus_x)
-        pair.join_bus(index, left, right)
+    islands = split_pair(pair, 0.5, "ca", ("ctl_sa", "ctl_a", "vc_p"), ("ctl_sb", "ctl_b", "vc_n"), tracks)
+    join_islands(pair, islands, tracks, ("vc_p", "vc_n"))
     pair.join_rail(0.5, islands[-1].x1)
     c.label("met1", "vc_p", islands[0].bus_span("vc_p")[0] + 0.1, pair.bus[0])
     c.label("met1", "vc_n", islands[1].bus_span("vc_n")[0] + 0.1, pair.bus[1])
@@ -859,31 +870,13 @@ def right_block(c, bands, columns, x0):
     columns.tap("cg_bias", x1, y, "met2")
 
     # common-gate pair, islands in ABBA order
-    wf, length, count = fingers("cg", 2)
-    half = count // 2
     tracks = ["sum_x", "out_p", "sum_y", "out_n"]
-    islands = []
-    x = x0
-    for index, (source, drain, gate) in enumerate([("sum_x", "out_p", "cg_x"), ("sum_y", "out_n", "cg_y"),
-                                                   ("sum_y", "out_n", "cg_y"), ("sum_x", "out_p", "cg_x")]):
-        sequence = [source]
-        for finger in range(half):
-            sequence += [gate, drain if finger % 2 == 0 else source]
-        if index == 0:
-            sequence = [source, None] + sequence
-        if index == 3:
-            sequence = sequence + [None, source]
-        row = Row(pair, x, length, wf, sequence, ["cg_x", "cg_y"], tracks, "vss")
-        islands.append(row)
-        x = row.x1 + 0.8
+    islands = split_pair(pair, x0, "cg", ("sum_x", "out_p", "cg_x"), ("sum_y", "out_n", "cg_y"), tracks)
+    join_islands(pair, islands, tracks, ("cg_x", "cg_y"))
     for index, net in enumerate(tracks):
-        right = islands[-1].region_x(len(islands[-1].regions) - 1)
-        pair.join_track(index, islands[0].region_x(0), right)
         columns.tap(net, islands[0].region_x(0), pair.slot[index], "met2")
     for index, net in enumerate(("cg_x", "cg_y")):
         left = min(row.bus_span(net)[0] for row in islands if net in row.bus_x)
-        right = max(row.bus_span(net)[1] for row in islands if net in row.bus_x)
-        pair.join_bus(index, left, right)
         columns.tap(net, left, pair.bus[index], "met1")
     x_end = islands[-1].x1
 
