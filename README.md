@@ -44,54 +44,79 @@ The macro has the ports below.
 ## 2. Results
 
 The table below is `build/signoff/fatrill/spec/table.md` of `signoff run
-signoff/fatrill.toml` as run by `bash .ci/run` in a clean clone of commit
-29fb49c on 2026-12-21, on the schematic (no block is drawn yet). The whole CI
-run took 8.9 minutes on 8 cores. Rows that are missed stand in
-`signoff/pending` with their reason; the corners, the mismatch spread, the
-model, the lock detector's own benches and the layout come next.
+signoff/fatrill.toml`, as run by `bash .ci/run` in a clean clone of commit
+0586ff6 on 2026-12-22. The VCO core is drawn and every bench simulates its
+extraction; the other blocks are simulated from their schematics, which is
+why signoff marks each row "on the schematic". Every locked row is met at
+tt, ss_cold and ff_hot except the model and the lock detector's logic rows,
+which are not built yet, and the stretch row for the static error under
+mismatch. That run's only failure was a row of `signoff/pending` for the
+step overshoot, which was met and has since been removed; the commits after
+0586ff6 change documents, the pending list and the layout script's code
+(the same geometry, checked by comparing the two GDS files with KLayout's layout diff). The whole CI run
+took about 40 minutes on 8 cores, of which the 28 wake runs on the extracted
+core take most; that is over the 30 minutes aimed at. Open items stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Locks from enable at 1.2 GHz, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Locks from enable at 1.2 GHz | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
-| Locks from enable at 1.14 and 1.26 GHz, with the corner's coarse code | at least 1 | 0 |  | ss_cold fref=1140000000.0 | 0 | 1 | missed on the schematic |
-| Ready after enable | at most 150 |  | ns |  |  |  | not measured |
-| Phase error after ready, from its final value | at most 30 |  | ps |  |  |  | not measured |
-| Static phase error from quadrature, untrimmed | at least -15, at most 15 | -46.193 | ps | ss_cold | -46.193 | 25.928 | missed on the schematic |
-| Static phase error from quadrature at 1.14 and 1.26 GHz, untrimmed | at least -15, at most 15 | 88.016 | ps | ss_cold fref=1140000000.0 | -26.986 | 88.016 | missed on the schematic |
-| Output swing, peak-to-peak differential, 100 fF per side | at least 300 | 231.14 | mV | ss_cold | 231.14 | 1119.5 | missed on the schematic |
-| Supply power, locked | at most 18 | 11.341 | mW | tt | 11.341 | 11.341 | met on the schematic |
-| Output TIE against the input for 80 ns after ready, 30 mV 25 MHz supply ripple | at most 20 |  | ps |  |  |  | not measured |
-| Supply current powered down, bench clock held | at most 5 | 1.0152 | uA | ff_hot | 1.0152 | 1.0152 | met on the schematic |
-| Output phase overshoot after an input phase step, locked | at most 25 | 690.49 | % | ss_cold | 18.903 | 690.49 | missed on the schematic |
-| Reference start-up, after enable and after a supply ramp | at most 50 | 28.581 | ns | ss_cold | 18.3 | 28.581 | met on the schematic |
-| Reference current after start-up, clear of the zero state | at least 5 | 8.7158 | uA | ss_cold | 8.7158 | 37.194 | met on the schematic |
-| Ready after enable, every mismatch sample | at most 150 | 93.061 | ns | tt sample 2 | 83.041 | 93.061 | met on the schematic |
-| Static phase error under mismatch, mean and three sigma, untrimmed | at least -15, at most 15 | 84.768 | ps | tt, 3sigma of 16 samples | -74.102 | 84.768 | missed on the schematic (stretch) |
+| Locks from enable at 1.2 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Locks from enable at 1.14 and 1.26 GHz, with the corner's coarse code | at least 1 | 1 |  | tt fref=1140000000.0 | 1 | 1 | met on the schematic |
+| Ready after enable | at most 150 | 93.061 | ns | ss_cold | 83.041 | 93.061 | met on the schematic |
+| Phase error after ready, from its final value | at most 30 | 2.9676 | ps | ss_cold | 1.2033 | 2.9676 | met on the schematic |
+| Static phase error from quadrature, untrimmed | at least -15, at most 15 | 4.0149 | ps | ff_hot | -2.7038 | 4.0149 | met on the schematic |
+| Static phase error from quadrature at 1.14 and 1.26 GHz, untrimmed | at least -15, at most 15 | 5.9877 | ps | ff_hot fref=1260000000.0 | -4.1182 | 5.9877 | met on the schematic |
+| Output swing, peak-to-peak differential, 100 fF per side | at least 300 | 622.55 | mV | ss_cold | 622.55 | 775.63 | met on the schematic |
+| Supply power, locked | at most 18 | 12.713 | mW | tt | 12.713 | 12.713 | met on the schematic |
+| Output TIE against the input for 80 ns after ready, 30 mV 25 MHz supply ripple | at most 20 | 17.509 | ps | ss_cold | 10.826 | 17.509 | met on the schematic |
+| Supply current powered down, bench clock held | at most 5 | 3.0925 | uA | ff_hot | 3.0925 | 3.0925 | met on the schematic |
+| Output phase overshoot after an input phase step, locked | at most 25 | 22.291 | % | ss_cold | 15.081 | 22.291 | met on the schematic |
+| Reference start-up, after enable and after a supply ramp | at most 50 | 37.82 | ns | ss_cold | 31.38 | 37.82 | met on the schematic |
+| Reference current after start-up, clear of the zero state | at least 5 | 16.557 | uA | ss_cold | 16.557 | 24.772 | met on the schematic |
+| Phase margin of the swing-control loop that sets the tail bias | at least 45 | 54.112 | deg | ff_hot | 54.112 | 63.337 | met on the schematic |
+| Phase margin of the shaper's duty loop | at least 45 | 64.523 | deg | ss_cold | 64.523 | 70.207 | met on the schematic |
+| Ready after enable, every mismatch sample | at most 150 | 93.061 | ns | tt sample 7 | 83.041 | 93.061 | met on the schematic |
+| Static phase error under mismatch, mean and three sigma, untrimmed | at least -15, at most 15 | 57.314 | ps | tt, 3sigma of 16 samples | -42.426 | 57.314 | missed on the schematic (stretch) |
 | Model wake-to-lock time against the transistors | at most 25 |  | % |  |  |  | not measured |
 | Lock detector bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Lock detector reset test, unknown outputs | at most 0 |  |  |  |  |  | not measured |
 | Lock detector routed, violations | at most 0 |  |  |  |  |  | not measured |
 | Lock detector setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Lock detector hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| lock_ind returns high 12 to 20 ns after one bad sample | at least 12, at most 20 | 18.845 | ns | ss_cold | 14.223 | 18.845 | met on the schematic |
+| lock_ind returns high 12 to 20 ns after one bad sample | at least 12, at most 20 | 17.431 | ns | ss_cold | 15.253 | 17.431 | met on the schematic |
 | No ready while the shaped input is stuck high and the VCO runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No ready while the shaped input is stuck low and the VCO runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Largest voltage across two terminals of an input-path device, powered down, rail-to-rail input | at most 1.98 | 1.9267 | V | ff_hot | 1.5275 | 1.9267 | met on the schematic |
+| Largest voltage across two terminals of an input-path device, through wake, rail-to-rail input | at most 1.98 | 1.9268 | V | ff_hot full=1 | 1.5276 | 1.9268 | met on the schematic |
+| Shaped duty error from 50 %, input duty 45 to 55 %, 0.6 V and rail-to-rail inputs | at most 0.5 | 0.44062 | % | ss_cold duty=50 full=1 | 0.10642 | 0.44062 | met on the schematic |
+| lock_ind stays low while the VCO is stopped and the shaped input runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| One bad sample after ready clears ready | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+
+The drawn core's own configuration (`signoff/vco_core.toml`) passes DRC in
+Magic and KLayout, LVS and extraction in the same run, and its ring outputs
+carry 43.5 to 43.8 fF of wiring each. Its edge-spread row reads 2.7 to 3.8 ps
+on the extraction but stays open, because its bench includes the bias cell
+and next stages, which are not drawn. The loop and code tables are in
+doc/loop.rst and the corner crossings in doc/crossings.rst.
 
 ## 3. Getting Started
 
 Two commands do all the set-up and the work. The first runs the main job, the
 wake bench at the typical corner (`signoff sim signoff/fatrill.toml wake
---corner tt`, about two minutes). The second installs the Python packages and
-runs every test and sign-off, as CI does.
+--corner tt`, about ten minutes of CPU for its three input frequencies on the
+drawn core). The second installs the Python packages and runs every test and
+sign-off, as CI does.
 
 ```
 make wake
 bash .ci/run
 ```
 
-`make test` runs the unit tests and then `signoff run` whole on each
-configuration in `signoff/`, and `make pending` prints the open items.
+`make test` draws the VCO core (`make gds`), runs the unit tests and then
+`signoff run` whole on each configuration in `signoff/`, and `make pending`
+prints the open items. `make crossings` runs the corner crossings outside CI
+(doc/crossings.rst), and `make plot` redraws the layout picture.
 
 ## 4. Tools
 
@@ -102,7 +127,9 @@ The project needs the tools below on the path.
 | `signoff` | sign-off of every configuration in `signoff/`; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog 13 | the lock detector under d_cosim |
-| Python 3 with NumPy and pytest | the edge script `benches/edges.py` and its tests |
+| Python 3 with NumPy and pytest | the measurement scripts under `benches/` and their tests |
+| KLayout's Python module (`klayout` from PyPI) | the VCO core's layout script `layout/vco_core.py` |
+| Magic and Netgen | DRC, LVS and extraction of the core, run by `signoff` |
 | SKY130 PDK in `$PDK_ROOT` | device models |
 
 ## 5. Contents
@@ -112,6 +139,7 @@ The repository holds the items below.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block, `xor_pd.spice` and `fatrill.spice` as parent levels |
+| `layout/` | the VCO core's layout script and its picture script |
 | `rtl/` | `lockdet.sv` and its d_cosim wrapper |
 | `benches/` | the loop decks (`wake`, `ripple`, `sleep`), the bias bench, `vco_core.sp`, block benches under `blocks/`, `edges.py` and `ring_cap.py` |
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
