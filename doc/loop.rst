@@ -111,3 +111,19 @@ alone may not be the draws that the same devices took in the whole
 sample, so these reruns show each group's own size of effect (a few
 picoseconds) rather than a breakdown of samples 4 and 13. The spread is
 not resolved and no device has been resized for it yet.
+
+On the drawn core, the CI run of commit 0586ff6 gave the 16 samples'
+static errors below, in picoseconds, with a mean of 7.4 ps, a standard
+deviation of 16.6 ps and a mean plus three sigma of 57.3 ps.
+
+    -24.1 -12.8 -12.7 -12.6 -10.5 9.0 9.4 11.2 13.5 16.3 17.1 17.8 18.2
+    19.2 28.1 32.0
+
+No sample lies within 9 ps of zero, although the nominal run reads 1.4 ps.
+The static figure is the worse of the rising-edge and falling-edge errors,
+with its sign, so a sample whose two edges split evenly about a small mean
+reads as one or the other sign. That points to a duty error of the VCO's
+output (or of the shaped input) under mismatch, which the XOR detector
+averages out and the worse-edge figure does not. The VCO's output duty has no
+loop of its own. The rising and falling errors of each sample are not yet
+printed apart, so this reading is not confirmed.
