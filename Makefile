@@ -22,7 +22,7 @@ build/rtl/lockdet.vvp: rtl/lockdet.sv
 
 gds: build/gds/vco_core.gds
 
-build/gds/vco_core.gds: layout/vco_core.py
+build/gds/vco_core.gds: layout/vco_core.py layout/devices.py
 	mkdir -p $(@D)
 	$(PYTHON) layout/vco_core.py $@
 
