@@ -20,11 +20,14 @@ build/rtl/lockdet.vvp: rtl/lockdet.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
-gds: build/gds/vco_core.gds
+# Every drawn cell has its own script, layout/CELL.py.
+CELL_SCRIPTS := $(filter-out layout/devices.py layout/plot_%.py,$(wildcard layout/*.py))
 
-build/gds/vco_core.gds: layout/vco_core.py layout/devices.py
+gds: $(patsubst layout/%.py,build/gds/%.gds,$(CELL_SCRIPTS))
+
+build/gds/%.gds: layout/%.py layout/devices.py
 	mkdir -p $(@D)
-	$(PYTHON) layout/vco_core.py $@
+	$(PYTHON) $< $@
 
 # The committed picture of the core, remade by hand after a layout change.
 plot: build/gds/vco_core.gds
