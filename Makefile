@@ -7,9 +7,9 @@ SIGNOFF  ?= signoff
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds plot unit signoff test wake sim crossings pending clean
+.PHONY: all rtl gds extracted plot unit signoff test wake sim crossings pending clean
 
-all: rtl gds
+all: rtl gds extracted
 
 # ==============================================================================
 # Build
@@ -21,13 +21,22 @@ build/rtl/lockdet.vvp: rtl/lockdet.sv
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
 # Every drawn cell has its own script, layout/CELL.py.
-CELL_SCRIPTS := $(filter-out layout/devices.py layout/plot_%.py,$(wildcard layout/*.py))
+CELL_SCRIPTS := $(filter-out layout/devices.py layout/merge_fingers.py layout/plot_%.py,$(wildcard layout/*.py))
 
 gds: $(patsubst layout/%.py,build/gds/%.gds,$(CELL_SCRIPTS))
 
 build/gds/%.gds: layout/%.py layout/devices.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@
+
+# The loop benches simulate the core from Magic's extraction with its
+# parallel fingers merged, which is the same circuit in a quarter of the
+# devices.
+extracted: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: build/gds/vco_core.gds cells/vco_core.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
 # The committed picture of the core, remade by hand after a layout change.
 plot: build/gds/vco_core.gds
@@ -41,7 +50,7 @@ unit:
 
 # Every configuration runs whole, and the target fails after the last one
 # if any of them failed.
-signoff: rtl gds
+signoff: rtl gds extracted
 	@failed=""; \
 	for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
@@ -54,10 +63,10 @@ test: unit signoff
 # ==============================================================================
 # Design runs
 # ==============================================================================
-wake: rtl
+wake: rtl extracted
 	$(SIGNOFF) sim signoff/fatrill.toml wake --corner $(CORNER) --samples 0
 
-sim: rtl
+sim: rtl extracted
 	$(SIGNOFF) sim signoff/fatrill.toml $(BENCH) --corner $(CORNER)
 
 # The wake bench and each block's shortest bench at the crossings, outside
@@ -69,7 +78,7 @@ CROSSINGS        := between_codes,slow_hot,typical_cold,typical_hot,fast_cold,fa
 CROSSING_JOBS    ?= 2
 CROSSING_SIM     := $(SIGNOFF) sim crossings/crossings.toml --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS)
 
-crossings: rtl
+crossings: rtl extracted
 	$(CROSSING_SIM) wake --at fref=1.2e9,1.14e9,1.26e9 --at full=0 --out build/crossings
 	$(CROSSING_SIM) vco_free loop_ac --out build/crossings_loop
 	$(CROSSING_SIM) holdoff no_input bias amp_ac pd_curve --out build/crossings_blocks

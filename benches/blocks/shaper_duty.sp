@@ -19,7 +19,8 @@ Fatrill shaper duty bench
 .param tduty  = 70n
 .param tinj   = 105n
 .param twin   = 160n
-.param tstop  = 410n
+.param probe  = 1
+.param tstop  = {probe > 0.5 ? 410n : 100n}
 .param fbase  = 4e6
 .param iamp   = 0.15u
 .csparam ten = {ten}
@@ -28,6 +29,7 @@ Fatrill shaper duty bench
 .csparam tstop = {tstop}
 .csparam fbase = {fbase}
 .csparam iamp = {iamp}
+.csparam probe = {probe}
 
 * supplies and pins
 Vdd    vdd     0        {vdd}
@@ -182,6 +184,8 @@ echo "stress_v = $&stress_v"
 * ------------------------------------------------------------------------------
 * Loop gain
 * ------------------------------------------------------------------------------
+* Runs with probe = 0 stop after the duty window and print no loop gain.
+if probe > 0.5
 * The return current of the output pair and the injected current are taken
 * at each tone over an exact number of tone and clock periods.
 * The kit's pfet reports its drain current as positive.
@@ -256,5 +260,6 @@ end
 
 echo "loop_ugf_mhz = $&loop_ugf_mhz"
 echo "loop_margin_deg = $&loop_margin_deg"
+end
 .endc
 .end
