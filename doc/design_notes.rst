@@ -377,6 +377,25 @@ The vco_core bench read its periods from 30 ns, before the bias cell had
 settled (31 to 38 ns start-up), so the period drifted through the window and
 edge_spread read 15 to 91 ps. It now reads them from 80 ns.
 
+6.7 Sign-off too slow with the drawn core
+-----------------------------------------
+The CI run of commit 0586ff6 took 39.3 minutes on 8 cores against the 30
+aimed at, with each of its 28 wake runs taking 5.3 to 7.0 minutes. Magic
+lists each finger as its own transistor, so the extracted core held 389
+transistors (60 of them dummies with all four terminals on one net) against
+the schematic's few dozen, and the matrix load took 61 % of a run.
+layout/merge_fingers.py now writes each set of parallel fingers as one
+instance with ``m`` and ``mult`` set to their count and averaged junction
+areas, drops the shorted dummies and sums parallel capacitors, which leaves
+107 transistors and the same circuit. A wake run at tt alone took 2 min 49 s
+from Magic's netlist and 1 min 51 s from the merged one, with the static
+error at 1.43 and 1.44 ps, overshoot 16.73 and 16.74 % and ready at 83.04 ns
+in both. Each finger's mismatch is now drawn once for the whole set, with
+the kit's sigma scaled by the set's area through ``mult``, which has the
+same distribution as the fingers' own draws. The duty sweep of shaper_duty
+also stops at 100 ns, after its duty window, since only the default run's
+loop gain feeds a row (40 s against 165 s a run).
+
 7. Shaper on the Real Bias
 ==========================
 
