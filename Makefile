@@ -48,13 +48,23 @@ plot: build/gds/vco_core.gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole, and the target fails after the last one
-# if any of them failed.
+# Every configuration runs whole, all at once so that the drawn cells'
+# serial checks overlap the loop benches, and the target fails after the
+# last one if any of them failed.
 signoff: rtl gds extracted
-	@failed=""; \
+	@mkdir -p build/logs; rm -f build/logs/*.status build/logs/*.log; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; \
+		  echo $$? > build/logs/$$name.status ) & \
+	done; \
+	wait; \
+	failed=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || failed="$$failed $$config"; \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
