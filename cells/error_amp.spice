@@ -8,7 +8,8 @@
 * ------------------------------------------------------------------------------
 XMin1 out_n in_p  tail  vss  sky130_fd_pr__nfet_01v8 w=24   l=0.3  ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm 2.3 mS at 160 uA
 XMin2 out_p in_n  tail  vss  sky130_fd_pr__nfet_01v8 w=24   l=0.3  ad=6.96 as=6.96 pd=48.58 ps=48.58  $ gm 2.3 mS at 160 uA
-XMt   tail  nbias vss   vss  sky130_fd_pr__nfet_01v8 w=27   l=1    ad=7.83 as=7.83 pd=54.58 ps=54.58  $ 315 uA tail
+XMt   tail  tgate vss   vss  sky130_fd_pr__nfet_01v8 w=27   l=1    ad=7.83 as=7.83 pd=54.58 ps=54.58  $ 315 uA tail
+XRtg  nbias tgate vss   sky130_fd_pr__res_high_po w=0.35 l=19  $ 20 kohm, holds the tail back at wake
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -26,8 +27,8 @@ XMb2  out_n pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=17.7 l=0.25 ad=5.13 as=5.
 * ------------------------------------------------------------------------------
 * The reference current comes off nbias, so pgate rises to vdd and the
 * sources stop when the tail is off.
-XMpd  pgate pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=4.5  l=0.25 ad=1.31 as=1.31 pd=9.58  ps=9.58   $ diode for 20 uA
-XMr   pgate nbias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 20 uA reference
+XMpd  pgate pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=9    l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ diode for 40 uA
+XMr   pgate nbias vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 40 uA reference
 
 * ------------------------------------------------------------------------------
 * Wire estimates
