@@ -42,13 +42,4 @@ XMo2  y    sum_n   s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5  ad=0.36 as=0.
 XMo3  x    diff_p  s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5  ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, long to stay far above R1
 XMo4  x    diff_n  s_o  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5  ad=0.36 as=0.36 pd=3.08 ps=3.08  $ weak inversion, long to stay far above R1
 XMto  s_o  nbias   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=1   ad=0.44 as=0.44 pd=3.58  ps=3.58   $ 15 uA switched, sets the crossover with R2
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-Cwsp  sum_p   vss  3f   $ wire estimate
-Cwsn  sum_n   vss  3f   $ wire estimate
-Cwdp  diff_p  vss  3f   $ wire estimate
-Cwdn  diff_n  vss  3f   $ wire estimate
-Cwso  s_o     vss  2f   $ wire estimate
 .ends pd_half
