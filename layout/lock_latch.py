@@ -12,14 +12,14 @@ from devices import REGION, TRACK, Band, Canvas, Row, mim, resistor_row
 # ==============================================================================
 # Drawn width, length and fingers of every device, from cells/lock_latch.spice.
 MOS = {
-    "tail":    (4.0,  1.0,  2),
-    "pair":    (3.0,  0.15, 2),
-    "switch":  (2.0,  0.15, 1),
-    "reset":   (0.5,  0.15, 1),
-    "offset":  (0.42, 2.0,  1),
-    "shift":   (1.0,  1.0,  1),
-    "inv_p":   (1.0,  0.15, 1),
-    "inv_n":   (0.5,  0.15, 1),
+    "tail":     (4.0,  1.0,  2),
+    "pair":     (3.0,  0.15, 2),
+    "switch":   (2.0,  0.15, 1),
+    "reset":    (0.5,  0.15, 1),
+    "offset":   (0.42, 2.0,  1),
+    "shift":    (1.0,  1.0,  1),
+    "enable_p": (1.0,  0.15, 1),
+    "enable_n": (0.5,  0.15, 1),
 }
 
 # res_high_po width and length
@@ -53,18 +53,22 @@ LATCHES = [
 # Level shifts: input, shifted output
 SHIFTS = [("clk_p", "clks_p"), ("clk_n", "clks_n"), ("d_p", "ds_p"), ("d_n", "ds_n")]
 
-# Lines over the latches, from the pair band's buses up: net, first column,
-# column and gate of the drop
-CHANNEL = [
-    ("ds_p",  None, (4, "clock", "ds_p")),
-    ("ds_n",  None, (4, "clock", "ds_n")),
-    ("clk_p", None, (4, "data", "clk_p")),
-    ("clk_n", None, (4, "data", "clk_n")),
-    ("mq_p",  0,    (2, "data", "mq_p")),
-    ("mq_n",  0,    (2, "data", "mq_n")),
-    ("mf_p",  1,    (3, "data", "mf_p")),
-    ("mf_n",  1,    (3, "data", "mf_n")),
-]
+# Lines over the pair band, bottom up. The clock and shifted data lines
+# run the length of eight columns, so each has a vss shield on both sides.
+CHANNEL = ["vss", "ds_p", "vss", "ds_n", "vss", "clk_p", "vss", "clk_n", "vss", "mq_p", "mq_n", "mf_p", "mf_n"]
+
+# The latch and pair whose gate each line drops to. A line starts at its
+# net column or output riser.
+DROPS = {
+    "ds_p":  (4, "clock"),
+    "ds_n":  (4, "clock"),
+    "clk_p": (4, "data"),
+    "clk_n": (4, "data"),
+    "mq_p":  (2, "data"),
+    "mq_n":  (2, "data"),
+    "mf_p":  (3, "data"),
+    "mf_n":  (3, "data"),
+}
 
 # Net columns left of the latches, right to left
 LEFT_NETS = ["clks_p", "clks_n", "ds_p", "ds_n", "d_p", "d_n", "clk_p", "clk_n"]
@@ -118,7 +122,7 @@ def riser(c, x, points):
     c.wire("met3", x, min(ys), x, max(ys))
 
 
-def hline(c, layer, x1, x2, y):
+def across(c, layer, x1, x2, y):
     if layer == "met1":
         c.box("met1", min(x1, x2) - 0.16, y - 0.115, max(x1, x2) + 0.16, y + 0.115)
     else:
@@ -136,8 +140,10 @@ def latch(name="lock_latch"):
     tail = Band(c, "n", band_top(0.0, wf_tail, 2), wf_tail, 2, 1)
     wf_pair = fingers("pair")[0]
     pair = Band(c, "n", band_top(tail.bus[-1] + 1.4, wf_pair, 5), wf_pair, 5, 6)
-    channel = {net: pair.bus[-1] + 0.9 + k * 0.6 for k, (net, _, _) in enumerate(CHANNEL)}
-    reset = Band(c, "n", band_top(max(channel.values()) + 1.0, 0.5, 2), 0.5, 2, 3)
+    heights = [pair.bus[-1] + 0.9 + k * 0.6 for k in range(len(CHANNEL))]
+    channel = {net: y for net, y in zip(CHANNEL, heights) if net != "vss"}
+    shields = [y for net, y in zip(CHANNEL, heights) if net == "vss"]
+    reset = Band(c, "n", band_top(heights[-1] + 1.0, 0.5, 2), 0.5, 2, 3)
     load_y = reset.bus[-1] + 3.5
     load_length = RES["load"][1]
     wf_switch = fingers("switch")[0]
@@ -161,8 +167,8 @@ def latch(name="lock_latch"):
         # tail on nbias
         wf, length, count = fingers("tail")
         sequence = ["vss", None, "vss"] + ["nbias", tail_net, "nbias", "vss"] * (count // 2) + [None, "vss"]
-        sink = Row(tail, x, length, wf, sequence, ["nbias"], [tail_net], "vss")
-        tail_rows.append(sink)
+        tails = Row(tail, x, length, wf, sequence, ["nbias"], [tail_net], "vss")
+        tail_rows.append(tails)
 
         # clock, data and cross pairs
         wf, length, count = fingers("pair")
@@ -178,11 +184,11 @@ def latch(name="lock_latch"):
         pair.join_track(2, clock.track_span(hold)[0], cross.track_span(hold)[1])
         pair.join_track(3, data.track_span(out_n)[0], rise_n)
         pair.join_track(4, rise_p, cross.track_span(out_p)[1])
-        hline(c, "met1", rise_p, cross.bus_span(out_p)[0], pair.bus[4])
-        hline(c, "met1", cross.bus_span(out_n)[1], rise_n, pair.bus[5])
+        across(c, "met1", rise_p, cross.bus_span(out_p)[0], pair.bus[4])
+        across(c, "met1", cross.bus_span(out_n)[1], rise_n, pair.bus[5])
 
         # tail drain up to the clock pair
-        x_tail = sink.track_span(tail_net)[0]
+        x_tail = tails.track_span(tail_net)[0]
         riser(c, x_tail, [(tail.slot[0], "met2"), (pair.slot[0], "met2")])
 
         # level shift sinks under the first latch of each group
@@ -196,8 +202,8 @@ def latch(name="lock_latch"):
                 riser(c, shift.track_span(net)[0], [(tail.slot[index], "met2"), (pair.bus[index], "met1")])
 
         # reset and offset devices of the real latches
-        points_p, points_n = [(pair.slot[4], "met2"), (pair.bus[4], "met1")], [(pair.slot[3], "met2"),
-                                                                               (pair.bus[5], "met1")]
+        points_p = [(pair.slot[4], "met2"), (pair.bus[4], "met1")]
+        points_n = [(pair.slot[3], "met2"), (pair.bus[5], "met1")]
         if grn is not None:
             wf, length, _ = fingers("reset")
             clear = Row(reset, x + 4.6, length, wf, [out_p, "en_b", "vss", grn, out_n], ["en_b", "vss", "nbias"],
@@ -227,7 +233,7 @@ def latch(name="lock_latch"):
         pads[k]["switch"] = top
 
         # loads, one array with the other latches
-        for net, rise, offset_x, slot in ((out_p, rise_p, LOAD_P, 0), (out_n, rise_n, LOAD_N, 1)):
+        for rise, offset_x in ((rise_p, LOAD_P), (rise_n, LOAD_N)):
             xl = x + offset_x
             c.wire("met3", rise, load_y - 1.14, xl, load_y - 1.14)
             c.stack(xl, load_y - 1.14, "met1", "met3")
@@ -269,31 +275,33 @@ def latch(name="lock_latch"):
     rises = {}
     for k, (prefix, out_p, out_n, *_rest) in enumerate(LATCHES):
         rises[out_p], rises[out_n] = origins[k] + RISE_P, origins[k] + RISE_N
-    for net, first, (k, kind, gate) in CHANNEL:
+    for net, (k, kind) in DROPS.items():
         row = pads[k][kind]
-        index = row.bus_index[gate]
-        x_drop = (row.bus_span(gate)[0] + row.bus_span(gate)[1]) / 2
-        start = rises[net] if first is not None else columns_x[net]
-        hline(c, "met2", start, x_drop, channel[net])
+        index = row.bus_index[net]
+        x_drop = (row.bus_span(net)[0] + row.bus_span(net)[1]) / 2
+        start = rises.get(net, columns_x.get(net))
+        across(c, "met2", start, x_drop, channel[net])
         riser(c, x_drop, [(channel[net], "met2"), (pair.bus[index], "met1")])
+    for y in shields:
+        across(c, "met2", columns_x["clk_p"] - 0.4, vss_x, y)
 
     # reset and switch band buses
-    x_enb, x_en, x_nbias = -1.4, -3.7, -0.6
-    reset.join_bus(0, x_enb, span("en_b", "clear", range(4))[1])
+    x_en_b, x_en, x_nbias = -1.4, -3.7, -0.6
+    reset.join_bus(0, x_en_b, span("en_b", "clear", range(4))[1])
     reset.join_bus(1, span("vss", "clear", range(2, 4))[0], vss_x)
     reset.join_bus(2, x_nbias, span("nbias", "offset", range(4))[1])
-    switch.join_bus(0, x_enb, span("en_b", "switch", range(4))[1])
+    switch.join_bus(0, x_en_b, span("en_b", "switch", range(4))[1])
     switch.join_bus(1, span("vss", "switch", range(2, 8))[0], vss_x)
 
     # enable inverter
-    wf, length, _ = fingers("inv_n")
-    inv_n = Row(reset, -3.0, length, wf, ["vss", "en", "en_b"], ["en_b", "en", "nbias"], ["en_b"], "vss")
-    wf, length, _ = fingers("inv_p")
-    inv_p = Row(switch, -3.0, length, wf, ["vdd", "en", "en_b"], ["en_b", "en"], ["en_b"], "vdd")
-    for band, row in ((reset, inv_n), (switch, inv_p)):
-        band.join_track(0, row.track_span("en_b")[0], x_enb)
-        hline(c, "met1", x_en, row.bus_span("en")[1], band.bus[1])
-    riser(c, x_enb, [(reset.slot[0], "met2"), (reset.bus[0], "met1"), (switch.slot[0], "met2"),
+    wf, length, _ = fingers("enable_n")
+    enable_n = Row(reset, -3.0, length, wf, ["vss", "en", "en_b"], ["en_b", "en", "nbias"], ["en_b"], "vss")
+    wf, length, _ = fingers("enable_p")
+    enable_p = Row(switch, -3.0, length, wf, ["vdd", "en", "en_b"], ["en_b", "en"], ["en_b"], "vdd")
+    for band, row in ((reset, enable_n), (switch, enable_p)):
+        band.join_track(0, row.track_span("en_b")[0], x_en_b)
+        across(c, "met1", x_en, row.bus_span("en")[1], band.bus[1])
+    riser(c, x_en_b, [(reset.slot[0], "met2"), (reset.bus[0], "met1"), (switch.slot[0], "met2"),
                      (switch.bus[0], "met1")])
     riser(c, x_en, [(reset.bus[1], "met1"), (switch.bus[1], "met1")])
     c.label("met3", "en", x_en, (reset.bus[1] + switch.bus[1]) / 2)
@@ -310,7 +318,7 @@ def latch(name="lock_latch"):
     switch.join_rail(-3.3, far_right)
     switch.well(-3.5, far_right + 0.3)
     riser(c, vss_x, [(tail.rail, "met1"), (pair.rail, "met1"), (reset.rail, "met1"), (reset.bus[1], "met1"),
-                     (switch.bus[1], "met1")])
+                     (switch.bus[1], "met1")] + [(y, "met2") for y in shields])
     riser(c, vdd_x, [(pair.bus[2], "met1"), (switch.rail, "met1")])
 
     # level shifts
@@ -348,11 +356,11 @@ def shifts(c, tail, pair, channel, columns_x):
         y_high = ty + 0.6 * (4 - index)
         c.stack(bx, by, "met1", "met2")
         c.wire("met2", bx, by, bx, y_low)
-        hline(c, "met2", bx, columns_x[low], y_low)
+        across(c, "met2", bx, columns_x[low], y_low)
         taps[low].append((y_low, "met2"))
         c.stack(tx, ty, "met1", "met2")
         c.wire("met2", tx, ty, tx, y_high)
-        hline(c, "met2", tx, columns_x[high], y_high)
+        across(c, "met2", tx, columns_x[high], y_high)
         taps[high].append((y_high, "met2"))
 
     # capacitors in one column, bottom plate on the input
@@ -370,7 +378,7 @@ def shifts(c, tail, pair, channel, columns_x):
         tab_y = y + 3.0
         c.box("met3", cap_x + side, tab_y - 0.3, tab_x + 0.2, tab_y + 0.3)
         c.stack(tab_x, tab_y, "met2", "met3")
-        hline(c, "met2", tab_x, columns_x[low], tab_y)
+        across(c, "met2", tab_x, columns_x[low], tab_y)
         taps[low].append((tab_y, "met2"))
 
     for net, points in taps.items():
