@@ -107,10 +107,10 @@ def half(name="pd_half"):
                [None, None, None, None, "s_o"], "vss")
     tail.join_bus(0, tails.bus_span("nbias")[1], sink.bus_span("nbias")[0])
 
-    # selector, one row on s_o with end dummies
+    # selector, end dummies on the common source so that x and y are alike
     wf, length, _ = fingers("select")
     select = Band(c, "n", band_top(pair.bus[-1] + 1.4, wf, 3), wf, 3, 4)
-    sequence = ["x", None, "x", "diff_p", "s_o", "sum_p", "y", "sum_n", "s_o", "diff_n", "x", None, "x"]
+    sequence = ["s_o", None, "s_o", "diff_p", "x", "diff_n", "s_o", "sum_p", "y", "sum_n", "s_o", None, "s_o"]
     width = row_width(6, length)
     chooser = Row(select, middle - width / 2, length, wf, sequence, LOADS, ["x", "s_o", "y"], "vss")
 
@@ -171,8 +171,8 @@ def half(name="pd_half"):
     for index, net in enumerate(GATES):
         row = columns[0] if net in columns[0].bus_x else columns[1]
         c.label("met1", net, row.bus_span(net)[0] + 0.1, pair.bus[index])
-    c.label("met2", "x", chooser.region_x(0), select.slot[0])
-    c.label("met2", "y", chooser.region_x(3), select.slot[2])
+    c.label("met2", "x", chooser.region_x(2), select.slot[0])
+    c.label("met2", "y", chooser.region_x(4), select.slot[2])
     return c
 
 
