@@ -12,10 +12,10 @@ from devices import REGION, TRACK, Band, Canvas, Row, resistor_row
 # ==============================================================================
 # Drawn width, length and fingers of every device, from cells/pd_half.spice.
 MOS = {
-    "pair":     (3.0,  0.15, 2),
-    "tail":     (3.6,  1.0,  2),
-    "select":   (1.25, 0.5,  1),
-    "sel_tail": (1.5,  1.0,  1),
+    "pair":        (3.0,  0.15, 2),
+    "tail":        (3.6,  1.0,  2),
+    "select":      (1.25, 0.5,  1),
+    "select_tail": (1.5,  1.0,  1),
 }
 
 # res_high_po width and length
@@ -102,7 +102,7 @@ def half(name="pd_half"):
         c.wire("met3", x, low, x, pair.slot[0])
 
     # selector tail beside the pair tails
-    wf, length, _ = fingers("sel_tail")
+    wf, length, _ = fingers("select_tail")
     sink = Row(tail, tails.x1 + 0.8, length, wf, ["vss", "nbias", "s_o"], ["nbias"],
                [None, None, None, None, "s_o"], "vss")
     tail.join_bus(0, tails.bus_span("nbias")[1], sink.bus_span("nbias")[0])
