@@ -29,14 +29,16 @@ build/gds/%.gds: layout/%.py layout/devices.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@
 
-# The loop benches simulate the core from Magic's extraction with its
+# The loop benches simulate each drawn cell from Magic's extraction with its
 # parallel fingers merged, which is the same circuit in a quarter of the
 # devices.
-extracted: build/extracted/vco_core_merged.spice
+DRAWN := $(patsubst layout/%.py,%,$(CELL_SCRIPTS))
 
-build/extracted/vco_core_merged.spice: build/gds/vco_core.gds cells/vco_core.spice layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/vco_core.toml vco_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
+extracted: $(patsubst %,build/extracted/%_merged.spice,$(DRAWN))
+
+build/extracted/%_merged.spice: build/gds/%.gds cells/%.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/vco_core.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # The committed picture of the core, remade by hand after a layout change.
 plot: build/gds/vco_core.gds

@@ -325,6 +325,23 @@ Values computed in a control block after one analysis are lost when the next
 analysis starts. The block benches keep their results in vectors made
 before the first analysis.
 
+5.11 Control common mode at wake
+--------------------------------
+At wake the amplifier's output common mode fell to 0.57 V at tt, 27 ns
+after ``en`` (wake bench, vc_cm_min_v, settled value 1.28 V), so the
+control pair left its range for about 4 ns. Two causes added up. The tail
+followed ``nbias`` at once, while the PMOS sources' diode node lagged it by
+about a nanosecond, and ``nbias`` itself overshot to 1.04 V against its final
+0.876 V for several nanoseconds as the bias loop settled. Only the
+resistors then carried the difference, which scales with the current. A
+20 kohm poly resistor now feeds the tail gate from ``nbias`` (about 5 ns
+with the gate), so the tail follows the PMOS sources, and the sources'
+reference was doubled to 40 uA so that their diode node keeps up. The
+lowest common mode through wake is now 1.243 V at tt, 1.083 V at ss_cold
+(1.09 V settled there) and 1.285 V at ff_hot, and ready came 10 ns earlier
+at tt and ff_hot (wake bench at 1.2 GHz, schematic amplifier with the
+extracted core).
+
 6. Layout of the VCO Core
 =========================
 
@@ -471,3 +488,28 @@ wherever that line has a Monte Carlo term.
 -------------------------------
 ``--at`` on ``signoff sim`` replaces a row's own sweep rather than adding to
 it, so the crossings' wake call names its three input frequencies.
+
+10. Drawn Next Stages
+=====================
+
+10.1 Wire estimates in LVS
+--------------------------
+The first LVS of the detector half failed on its five wire-estimate
+capacitors, which netgen takes as ideal elements. A drawn cell's schematic
+now carries no estimates, and the loop benches simulate its extraction.
+
+10.2 Selector dummies on one output
+-----------------------------------
+The detector half's selector row first had its end dummies on ``x``, so
+``x`` carried 2.36 fF of wiring against 0.70 fF on ``y``. The dummies now sit
+on the common source (0.49 and 0.68 fF).
+
+10.3 Clock lines of the lock latch coupled
+------------------------------------------
+The lock latch's shifted clock and data lines ran side by side for about
+60 um, which put 8.8 fF between ``clk_p`` and ``clk_n``, 6 fF from ``clk_p``
+to a shifted data line, and 24.7 against 23.0 fF on the two clock inputs. A
+vss shield on both sides of each line gives 25.7 and 25.4 fF with 3.7 fF
+between them (vco_core bench at tt, edge spread 3.44 ps before and 3.40 ps
+after). The clock inputs still carry about 9 fF more than the data inputs,
+because the clock lines run on to the dummy latches.
