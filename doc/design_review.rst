@@ -228,10 +228,14 @@ named in the README, on the schematic.
      - The control pair was in triode at ss_cold, and the amplifier's
        output dipped below its range at wake.
      - serious
-     - Amplifier output raised (PMOS sources 3.2 times the reference).
+     - Amplifier output raised (PMOS sources 3.2 times the reference);
+       the tail fed from ``nbias`` through 20 kohm and the sources'
+       reference doubled, so that the tail follows the sources at wake.
      - ``amp_ac``: control pair drain-source 0.217 to 0.375 V over the
-       corners (doc/loop.rst). The dip through wake is not measured yet
-       (``review_amp_wake`` in ``signoff/pending``).
+       corners (doc/loop.rst). ``wake`` at 1.2 GHz (``vc_cm_min_v``, lowest
+       control common mode from ``en`` to the input step): 1.24 V at tt,
+       1.07 V at ss_cold (1.09 V settled) and 1.29 V at ff_hot, against
+       0.57 V at tt before (design note 5.11).
    * - C9
      - The start kick's sense node sat 26 mV from its trip at ss_cold.
      - serious
