@@ -81,9 +81,6 @@ XCc    amp_cz vss    sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ dominant pole
 XRz    amp_out amp_cz vss   sky130_fd_pr__res_high_po w=0.69 l=20  $ zero near the nbias pole
 Cwa    amp_out vss   3f  $ wire estimate
 
-* The 0 V source is the loop-gain probe of the bias bench.
-Vloop  drv_g  amp_out 0
-
 * amplifier kick
 * While nbias is below the kick's trip point, the kick charges the amplifier
 * output much faster than the amplifier can, so a start from vss does not
@@ -98,7 +95,7 @@ XMk    amp_out knb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.5  ad=1.74 a
 * ------------------------------------------------------------------------------
 * nbias driver
 * ------------------------------------------------------------------------------
-XMx    pdrv   drv_g  vss    vss  sky130_fd_pr__nfet_01v8 w=2.7  l=0.5  ad=0.78 as=0.78 pd=5.98 ps=5.98  $ 57 uA at tt, gate near 0.9 V
+XMx    pdrv   amp_out vss   vss  sky130_fd_pr__nfet_01v8 w=2.7  l=0.5  ad=0.78 as=0.78 pd=5.98 ps=5.98  $ 57 uA at tt, gate near 0.9 V
 XMp1   pdrv   pdrv   vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror diode
 XMp2a  nbias  pdrv   vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one of four, 1:4
 XMp2b  nbias  pdrv   vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one of four
