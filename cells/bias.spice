@@ -20,7 +20,6 @@ XM2d   pgate  ncore  src    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58 a
 XRs    src    vss    vss    sky130_fd_pr__res_high_po w=1 l=30   $ 9 uA a branch at tt
 XM3    pgate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 mirror
 XM4    ncore  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 mirror
-Cwc    ncore  vss    3f  $ wire estimate
 
 * core start-up
 XMsp   st     ncore  stp    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up, near off once ncore is up
@@ -40,7 +39,6 @@ XRd2   d1     tap    vss    sky130_fd_pr__res_high_po w=0.69 l=40  $ same unit
 XRd3   tap    d3     vss    sky130_fd_pr__res_high_po w=0.69 l=40  $ same unit
 XRd4   d3     d4     vss    sky130_fd_pr__res_high_po w=0.69 l=40  $ same unit
 XRd5   d4     vss    vss    sky130_fd_pr__res_high_po w=0.69 l=40  $ same unit
-Cwt    tap    vss    3f  $ wire estimate
 
 * ------------------------------------------------------------------------------
 * Replica of a ring load and tail
@@ -63,7 +61,6 @@ XRr11  rr10   rr11   vss    sky130_fd_pr__res_high_po w=0.69 l=3.13  $ ring load
 XRr12  rr11   rep    vss    sky130_fd_pr__res_high_po w=0.69 l=3.13  $ ring load unit
 XMc    rep    tap    rdrain vss  sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ low Vgs, rdrain 0.4 V at tt like a ring tail
 XMr    rdrain nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 30 uA, ring density
-Cwr    rep    vss    3f  $ wire estimate
 
 * ------------------------------------------------------------------------------
 * Error amplifier
@@ -79,7 +76,6 @@ XMla   amp_d  amp_d  vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=1    ad=4.64 a
 XMlb   amp_out amp_d vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide for low Vsg at ss_cold
 XCc    amp_cz vss    sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ dominant pole
 XRz    amp_out amp_cz vss   sky130_fd_pr__res_high_po w=0.69 l=20  $ zero near the nbias pole
-Cwa    amp_out vss   3f  $ wire estimate
 
 * amplifier kick
 * While nbias is below the kick's trip point, the kick charges the amplifier
@@ -102,7 +98,6 @@ XMp2b  nbias  pdrv   vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64 a
 XMp2c  nbias  pdrv   vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one of four
 XMp2d  nbias  pdrv   vdd    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one of four
 XM6    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 220 uA at tt, low nbias impedance
-Cwp    pdrv   vss    5f  $ wire estimate
 
 * ------------------------------------------------------------------------------
 * Power-down
