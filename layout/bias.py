@@ -75,18 +75,22 @@ CAP_SIDE = 15.0
 # gate buses. Every net keeps one slot or bus across its band, so all runs
 # to the columns on the left are straight.
 BANDS = [
-    ("logic_n", "n", 2.0, ["nbias", "ncore", "amp_out", "st", "pgate", "kn", "enb", "knb"],
-     ["enb", "ncore", "st", "en", "kn", "nbias"]),
     ("driver_n", "n", 4.0, ["rdrain", "rep", "nbias", "pdrv"], ["tap", "nbias", "amp_out"]),
     ("core_n", "n", 2.0, ["src", "pgate", "ncore", "asrc_a", "asrc_b", "amp_d", "amp_out"], ["ncore", "rep", "tap"]),
     ("mirror_p", "p", 4.0, ["pdrv", "nbias", "amp_d", "amp_out", "pgate", "ncore", "dtop"],
      ["pdrv", "amp_d", "pgate", "enb", "knb"]),
-    ("logic_p", "p", 1.0, ["pgate", "amp_d", "pdrv", "enb", "knb", "stp", "st", "kn"], ["en", "kn", "enb", "ncore"]),
+    ("logic_p", "p", 1.0, ["kn", "st", "stp", "knb", "enb", "pgate", "amp_d", "pdrv"], ["enb", "en", "ncore", "kn"]),
+    ("logic_n", "n", 2.0, ["knb", "enb", "pgate", "nbias", "ncore", "amp_out", "st", "kn"],
+     ["kn", "st", "enb", "en", "ncore", "nbias"]),
 ]
 
-# Port columns first, then the inner nets
-COLUMN_NETS = ["vss", "vdd", "en", "nbias", "enb", "kn", "knb", "st", "stp", "ncore", "src", "pgate", "dtop",
-               "tap", "rep", "rdrain", "asrc_a", "asrc_b", "amp_d", "amp_out", "pdrv"]
+# Port columns first. The start-up node st and the kick's sense node kn
+# are charged by weak pull-ups, so they take no column: each joins its two
+# bands by a short met3 jumper beside its rows (LOCAL), and stp stays
+# inside its band.
+COLUMN_NETS = ["vss", "vdd", "en", "nbias", "enb", "ncore", "src", "pgate", "dtop", "tap", "asrc_a", "asrc_b",
+               "amp_d", "pdrv", "amp_out", "rdrain", "rep", "knb"]
+LOCAL = ["st", "kn", "stp"]
 PORTS = ["vdd", "vss", "en", "nbias"]
 COLUMN_X0 = 0.5
 COLUMN_PITCH = 0.9
@@ -164,18 +168,52 @@ def place_rows(band, specs):
     return rows
 
 
-def tie_band(c, band, rows, columns):
-    """Take every track, bus and the rail of a band to its column."""
+def tie_band(c, band, rows, columns, jumpers):
+    """Take every track, bus and the rail of a band to its column. A local
+    net is joined along the band and, if it leaves the band, dropped to met3
+    in the gap after its last row, for its jumper."""
+    for net in band.track_nets + band.bus_nets:
+        if net not in LOCAL:
+            continue
+        users = [row for row in rows if net in row.regions or net in row.bus_x]
+        x_via = max(row.x1 for row in users) + ROW_GAP / 2
+        ends = [x_via] if net in jumpers else []
+        if net in band.track_nets and any(net in row.regions for row in users):
+            index = band.track_nets.index(net)
+            xs = [x for row in users if net in row.regions for x in row.track_span(net)[:2]]
+            band.join_track(index, min(xs + ends), max(xs + ends))
+            if ends:
+                c.stack(x_via, band.slot[index], "met2", "met3")
+                jumpers[net].append((x_via, band.slot[index]))
+        if net in band.bus_nets and any(net in row.bus_x for row in users):
+            index = band.bus_nets.index(net)
+            spans = [row.bus_span(net) for row in users if net in row.bus_x]
+            band.join_bus(index, min([x for x, _, _ in spans] + ends), max([x for _, x, _ in spans] + ends))
+            if ends:
+                c.stack(x_via, band.bus[index], "met1", "met3")
+                jumpers[net].append((x_via, band.bus[index]))
+
     for index, net in enumerate(band.track_nets):
         xs = [row.track_span(net)[1] for row in rows if net in row.regions]
-        if xs:
+        if xs and net not in LOCAL:
             columns.tap(net, max(xs), band.slot[index], "met2")
     for index, net in enumerate(band.bus_nets):
         xs = [row.bus_span(net)[1] for row in rows if net in row.bus_x]
-        if xs:
+        if xs and net not in LOCAL:
             columns.tap(net, max(xs), band.bus[index], "met1")
     band.join_rail(ROW_X0, rows[-1].x1)
     columns.tap(band.rail_net, ROW_X0, band.rail, "met1")
+
+
+def jumper(c, points, y_cross):
+    """met3 from the drops of the lower band up to y_cross, across, and up
+    to the drops of the upper band."""
+    lower = [(x, y) for x, y in points if y < y_cross]
+    upper = [(x, y) for x, y in points if y > y_cross]
+    x_low, x_high = lower[0][0], upper[0][0]
+    assert all(x == x_low for x, _ in lower) and all(x == x_high for x, _ in upper)
+    c.path("met3", [(x_low, min(y for _, y in lower)), (x_low, y_cross), (x_high, y_cross),
+                    (x_high, max(y for _, y in upper))])
 
 
 # ==============================================================================
@@ -191,12 +229,12 @@ def logic_n_rows():
     assert fingers("kd", 1) == fingers("ie", 1) == fingers("ki", 1) == (wf_sd, l_sd)
     wf_ks, l_ks = fingers("ks", 1)
     return [
-        (l_pn, wf_pn, ["nbias", "enb", "vss", "enb", "nbias"]),
         (l_s, wf_s, ["st", "ncore", "vss", "st", "pgate"]),
-        (l_pc, wf_pc, ["ncore", "enb", "vss", "enb", "amp_out"]),
         (l_sd, wf_sd, ["st", "enb", "vss", "enb", "kn"]),
-        (l_sd, wf_sd, ["enb", "en", "vss", "kn", "knb"]),
         (l_ks, wf_ks, ["vss", "nbias", "kn"]),
+        (l_sd, wf_sd, ["enb", "en", "vss", "kn", "knb"]),
+        (l_pc, wf_pc, ["ncore", "enb", "vss", "enb", "amp_out"]),
+        (l_pn, wf_pn, ["nbias", "enb", "vss", "enb", "nbias"]),
     ]
 
 
@@ -282,12 +320,12 @@ def logic_p_rows():
     wf_sp, l_sp = fingers("sp", 1)
     wf_kp, l_kp = fingers("kp", 1)
     return [
-        (l_pg, wf_pg, ["pgate", "en", "vdd", "en", "amp_d"]),
-        (l_pg, wf_pg, ["vdd", "en", "pdrv"]),
-        (l_ip, wf_ip, ["enb", "en", "vdd", "kn", "knb"]),
         (l_se, wf_se, ["vdd", "enb", "stp"]),
         (l_sp, wf_sp, ["stp", "ncore", "st"]),
         (l_kp, wf_kp, ["vdd", "enb", "kn"]),
+        (l_ip, wf_ip, ["enb", "en", "vdd", "kn", "knb"]),
+        (l_pg, wf_pg, ["pgate", "en", "vdd", "en", "amp_d"]),
+        (l_pg, wf_pg, ["vdd", "en", "pdrv"]),
     ]
 
 
@@ -316,15 +354,27 @@ def tie_dummy(c, heads, index):
 
 
 def passives(c, x0, y0):
-    """Divider and degeneration, core resistor, ring-load units, zero resistor
-    and MIM, left to right on one baseline. Returns the heads that leave the
-    block, as (x, y, net) below and above it, and the right edge."""
+    """Ring-load units, divider and degeneration, core resistor, zero
+    resistor and MIM, left to right on one baseline. Returns the heads that
+    leave the block, as (x, y, net) below and above it."""
     below, above = [], []
+
+    # twelve ring-load units in series from vdd down to rep, dummies on vdd;
+    # rep leaves at the left, nearest its column
+    width, length = RES["ring"]
+    pitch = width + 1.0
+    heads = resistor_row(c, x0, y0, width, [length] * 14, pitch)
+    link(c, heads, [(k, k + 1) for k in range(1, 12, 2)], 1)
+    link(c, heads, [(k, k + 1) for k in range(2, 11, 2)] + [(12, 13)], 0)
+    for index in (0, 13):
+        tie_dummy(c, heads, index)
+    below += [(*heads[0][0], "vdd"), (*heads[1][0], "rep"), (*heads[12][0], "vdd")]
+    x = x0 + 13 * pitch + width + ARRAY_GAP
 
     # five divider units and the three degeneration strips, dummies at the ends
     width, length = RES["div"]
     pitch = width + 1.0
-    heads = resistor_row(c, x0, y0, width, [length] * 10, pitch)
+    heads = resistor_row(c, x, y0, width, [length] * 10, pitch)
     link(c, heads, [(1, 2), (3, 4), (6, 7)], 1)
     link(c, heads, [(2, 3), (4, 5), (7, 8)], 0)
     for index in (0, 9):
@@ -332,7 +382,7 @@ def passives(c, x0, y0):
     below += [(*heads[0][0], "vss"), (*heads[1][0], "dtop"), (*heads[2][0], "tap"), (*heads[6][0], "asrc_a"),
               (*heads[9][0], "vss")]
     above += [(*heads[5][1], "vss"), (*heads[8][1], "asrc_b")]
-    x = x0 + 9 * pitch + width + ARRAY_GAP
+    x += 9 * pitch + width + ARRAY_GAP
 
     # core resistor
     width, length = RES["s"]
@@ -340,17 +390,6 @@ def passives(c, x0, y0):
     below.append((*heads[0][0], "src"))
     above.append((*heads[0][1], "vss"))
     x += width + ARRAY_GAP
-
-    # twelve ring-load units in series from vdd down to rep, dummies on vdd
-    width, length = RES["ring"]
-    pitch = width + 1.0
-    heads = resistor_row(c, x, y0, width, [length] * 14, pitch)
-    link(c, heads, [(k, k + 1) for k in range(1, 12, 2)], 1)
-    link(c, heads, [(0, 1)] + [(k, k + 1) for k in range(2, 11, 2)], 0)
-    for index in (0, 13):
-        tie_dummy(c, heads, index)
-    below += [(*heads[1][0], "vdd"), (*heads[12][0], "rep"), (*heads[13][0], "vdd")]
-    x += 13 * pitch + width + ARRAY_GAP
 
     # zero resistor and the compensation MIM; the top plate is reached on met4
     width, length = RES["z"]
@@ -367,7 +406,7 @@ def passives(c, x0, y0):
     tab_x = x + 1.0
     c.box("met3", tab_x - 0.4, y0 - 2.0, tab_x + 0.4, y0 - 0.3)
     below.append((tab_x, y0 - 1.6, "vss_plate"))
-    return below, above, x + CAP_SIDE + 0.3
+    return below, above
 
 
 def lanes(c, columns, exits, y_first, step):
@@ -395,14 +434,20 @@ def bias(name="bias"):
     # transistor bands
     rail = 1.0
     bands = {}
+    jumpers = {"st": [], "kn": []}
     for band_name, kind, tallest, tracks, buses in BANDS:
         band = Band(c, kind, band_top(rail, tallest, len(tracks)), tallest, len(tracks), len(buses))
         band.track_nets, band.bus_nets = tracks, buses
         band.rail_net = "vss" if kind == "n" else "vdd"
         rows = place_rows(band, ROWS[band_name]())
-        tie_band(c, band, rows, columns)
+        tie_band(c, band, rows, columns, jumpers)
         bands[band_name] = (band, rows)
         rail = band.bus[-1] + BAND_GAP
+
+    # start-up and kick jumpers between the logic bands
+    cross = bands["logic_p"][0].bus[-1] + 0.5
+    jumper(c, jumpers["st"], cross)
+    jumper(c, jumpers["kn"], cross + 0.5)
 
     # one n-well over both pfet bands
     lower, lower_rows = bands["mirror_p"]
@@ -411,8 +456,8 @@ def bias(name="bias"):
     c.box("nwell", ROW_X0 - 0.3, lower.rail - 0.4, right + 0.3, upper.top + 0.3)
 
     # passives above the bands
-    y_passive = upper.bus[-1] + 11.0
-    below, above, _ = passives(c, ROW_X0, y_passive)
+    y_passive = rail - BAND_GAP + 11.0
+    below, above = passives(c, ROW_X0, y_passive)
     lanes(c, columns, below, y_passive - 3.2, -LANE_PITCH)
     lanes(c, columns, above, y_passive + RES["div"][1] + 3.2, LANE_PITCH)
 
