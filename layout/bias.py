@@ -73,15 +73,17 @@ CAP_SIDE = 15.0
 # ==============================================================================
 # Bands from the bottom up: kind, tallest finger, source and drain tracks,
 # gate buses. Every net keeps one slot or bus across its band, so all runs
-# to the columns on the left are straight.
+# to the columns on the left are straight. ncore runs between nets that stay
+# low while the supply ramps: coupled up from pgate, dtop or en, it reads as
+# a started core to the start-up circuit, which then holds back.
 BANDS = [
     ("driver_n", "n", 4.0, ["rdrain", "rep", "nbias", "pdrv"], ["tap", "nbias", "amp_out"]),
-    ("core_n", "n", 2.0, ["src", "pgate", "ncore", "asrc_a", "asrc_b", "amp_d", "amp_out"], ["ncore", "rep", "tap"]),
-    ("mirror_p", "p", 4.0, ["pdrv", "nbias", "amp_d", "amp_out", "pgate", "ncore", "dtop"],
+    ("core_n", "n", 2.0, ["pgate", "amp_d", "amp_out", "src", "ncore", "asrc_a", "asrc_b"], ["ncore", "rep", "tap"]),
+    ("mirror_p", "p", 4.0, ["pdrv", "pgate", "amp_d", "amp_out", "dtop", "nbias", "ncore"],
      ["pdrv", "amp_d", "pgate", "enb", "knb"]),
-    ("logic_p", "p", 1.0, ["kn", "st", "stp", "knb", "enb", "pgate", "amp_d", "pdrv"], ["enb", "en", "ncore", "kn"]),
-    ("logic_n", "n", 2.0, ["knb", "enb", "pgate", "nbias", "ncore", "amp_out", "st", "kn"],
-     ["kn", "st", "enb", "en", "ncore", "nbias"]),
+    ("logic_p", "p", 1.0, ["kn", "st", "stp", "knb", "enb", "pgate", "amp_d", "pdrv"], ["en", "enb", "ncore", "kn"]),
+    ("logic_n", "n", 2.0, ["knb", "pgate", "amp_out", "enb", "ncore", "nbias", "st", "kn"],
+     ["kn", "st", "en", "enb", "ncore", "nbias"]),
 ]
 
 # Port columns first. The start-up node st and the kick's sense node kn
