@@ -254,11 +254,15 @@ foreach kind t i
         let x = ln(gain[k])/(ln(gain[k]) - ln(gain[k+1]))
         let ugf_$kind = harm[k]*fbase*(harm[k+1]/harm[k])^x/1e6
         let pm_$kind = 180 + deg[k] + x*(deg[k+1] - deg[k])
-        let ratio_u = ratio[k] + x*(ratio[k+1] - ratio[k])
+        let at_$kind = k + x
       end
     end
     let k = k + 1
   end
+end
+if ugf_t gt 0
+  let k = floor(at_t)
+  let ratio_u = ratio[k] + (at_t - k)*(ratio[k+1] - ratio[k])
 end
 if ugf_t eq 0
   echo "error: loop gain does not fall through 1 between the tones"

@@ -114,12 +114,13 @@ def fingers(name, count=None):
     return width / total, length
 
 
-def units(source, pattern, gate, drains, dummies=True):
-    """Two-finger units on a shared source, one drain net a unit, in pattern order."""
-    sequence = [source, None, source] if dummies else [source]
+def units(source, pattern, gate, drains):
+    """Two-finger units on a shared source in pattern order, one drain net a
+    unit, with an end dummy on each side."""
+    sequence = [source, None, source]
     for key in pattern:
         sequence += [gate, drains[key], gate, source]
-    return sequence + ([None, source] if dummies else [])
+    return sequence + [None, source]
 
 
 def count_gates(sequence, gate, drain):
@@ -174,20 +175,20 @@ def tie_band(c, band, rows, columns, jumpers):
     """Take every track, bus and the rail of a band to its column. A local
     net is joined along the band and, if it leaves the band, dropped to met3
     in the gap after its last row, for its jumper."""
-    for net in band.track_nets + band.bus_nets:
-        if net not in LOCAL:
-            continue
+    for net in LOCAL:
         users = [row for row in rows if net in row.regions or net in row.bus_x]
+        if not users:
+            continue
         x_via = max(row.x1 for row in users) + ROW_GAP / 2
         ends = [x_via] if net in jumpers else []
-        if net in band.track_nets and any(net in row.regions for row in users):
+        if any(net in row.regions for row in users):
             index = band.track_nets.index(net)
             xs = [x for row in users if net in row.regions for x in row.track_span(net)[:2]]
             band.join_track(index, min(xs + ends), max(xs + ends))
             if ends:
                 c.stack(x_via, band.slot[index], "met2", "met3")
                 jumpers[net].append((x_via, band.slot[index]))
-        if net in band.bus_nets and any(net in row.bus_x for row in users):
+        if any(net in row.bus_x for row in users):
             index = band.bus_nets.index(net)
             spans = [row.bus_span(net) for row in users if net in row.bus_x]
             band.join_bus(index, min([x for x, _, _ in spans] + ends), max([x for _, x, _ in spans] + ends))
