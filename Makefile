@@ -38,7 +38,7 @@ extracted: $(patsubst %,build/extracted/%_merged.spice,$(DRAWN))
 
 build/extracted/%_merged.spice: build/gds/%.gds cells/%.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/vco_core.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice cells/$*.spice $@
 
 # The committed picture of the core, remade by hand after a layout change.
 plot: build/gds/vco_core.gds

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "layout"))
 import merge_fingers  # noqa: E402
 
 CASE = os.path.join(HERE, "cases", "fingers_three.spice")
+SCHEMATIC = os.path.join(HERE, "cases", "fingers_three_schematic.spice")
 
 
 def merged_lines():
@@ -20,7 +21,7 @@ def merged_lines():
 
 
 def device(lines, gate, length):
-    found = [line for line in lines if line.startswith("XM") and f" {gate} " in line
+    found = [line for line in lines if line.startswith("XF") and f" {gate} " in line
              and f" l={length} " in line]
     assert len(found) == 1
     words = found[0].split()
@@ -50,8 +51,8 @@ def test_other_length_is_not_merged():
 
 def test_shorted_dummy_dropped_and_tied_dummy_kept():
     lines = merged_lines()
-    assert not any(line.split()[1:5] == ["vss"] * 4 for line in lines if line.startswith("XM"))
-    assert sum(1 for line in lines if line.startswith("XM")) == 3
+    assert not any(line.split()[1:5] == ["vss"] * 4 for line in lines if line.startswith("XF"))
+    assert sum(1 for line in lines if line.startswith("XF")) == 3
 
 
 def test_other_devices_kept():
@@ -95,5 +96,51 @@ def test_missing_ends_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    assert merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice"),
+    assert merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice"), SCHEMATIC,
                                str(tmp_path / "out.spice")]) == 1
+
+
+def test_missing_schematic_fails(tmp_path):
+    assert merge_fingers.main(["merge_fingers.py", CASE, str(tmp_path / "none.spice"),
+                               str(tmp_path / "out.spice")]) == 1
+
+
+# schematic names --------------------------------------------------------------
+def named_lines(schematic_text):
+    with open(CASE) as handle:
+        return merge_fingers.merge(handle.read(), schematic_text).splitlines()
+
+
+def names(lines):
+    return {line.split()[0]: line for line in lines if line.startswith("X") and "fet" in line}
+
+
+def test_sets_take_schematic_names():
+    found = names(named_lines(open(SCHEMATIC).read()))
+    assert found["XMpair"].split()[1:5] == ["a", "g", "tail", "vss"]
+    assert "m=3" in found["XMpair"].split()
+    assert found["XMside"].split()[1:5] == ["b", "g", "tail", "vss"]
+
+
+def test_other_width_keeps_a_plain_name():
+    # the tied dummy is drawn 2 wide against 3 in the schematic
+    found = names(named_lines(open(SCHEMATIC).read()))
+    assert "XMtie" not in found
+    assert any(line.split()[1:4] == ["tail"] * 3 for line in found.values())
+
+
+def test_wrong_total_width_keeps_a_plain_name():
+    found = names(named_lines(open(SCHEMATIC).read().replace("w=6 l=0.15", "w=3 l=0.15")))
+    assert "XMpair" not in found
+
+
+def test_two_matching_devices_keep_a_plain_name():
+    text = open(SCHEMATIC).read().replace(
+        ".ends", "XMtwin a g tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15\n.ends")
+    found = names(named_lines(text))
+    assert "XMpair" not in found and "XMtwin" not in found
+
+
+def test_schematic_without_subcircuit_fails():
+    with pytest.raises(merge_fingers.NetlistError):
+        named_lines("* nothing here\n")
