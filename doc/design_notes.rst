@@ -80,9 +80,10 @@ transconductance. A kick pulls the output up while ``nbias`` is below its
 trip point, and the core's start-up was made stronger (31.6, 37.8 and
 31.4 ns at tt, ss_cold and ff_hot, bias bench). The loop then rang with
 about 50 degrees of margin; a series resistor on the compensation MIM adds a
-zero near the ``nbias`` pole (54 to 63 degrees). The loop gain is taken
-through a 0 V source between the amplifier's output and the driver's gate
-(``Vloop``), which is a wire in the circuit and must be drawn as one.
+zero near the ``nbias`` pole (54 to 63 degrees). The loop gain was first
+taken through a 0 V source between the amplifier's output and the driver's
+gate, which fails LVS as an ideal element once the cell is drawn (section
+11).
 
 1.9 Bias leakage and current
 ----------------------------
@@ -513,3 +514,48 @@ vss shield on both sides of each line gives 25.7 and 25.4 fF with 3.7 fF
 between them (vco_core bench at tt, edge spread 3.44 ps before and 3.40 ps
 after). The clock inputs still carry about 9 fF more than the data inputs,
 because the clock lines run on to the dummy latches.
+
+11. Drawn Bias Cell
+===================
+
+11.1 Loop-gain probe without a source
+-------------------------------------
+The bias bench took its loop gain through a 0 V source inside the cell. The
+bench now injects twelve current tones at the replica tail's drain after
+the loop has settled and takes the loop gain from the tail's measured
+current against the injected one (Middlebrook's current injection). The
+impedance ratio at that node is 2 to 10 %, which would read up to a few
+degrees of margin too many, so the bench corrects it with the tail's output
+conductance at the operating point and prints the ratio beside the margin.
+On the same cell the new probe read within 0.3 degrees of the old one at
+the three corners (bias bench, schematic). An ``.ac`` run could not serve,
+because ngspice gives no small-signal device currents.
+
+11.2 Rule faults
+----------------
+The tap strip left 0.065 um of li past its last contact for some row
+widths (li.5), and a met3 column with a single tap was too short (met3.6).
+The script extends the li of each row's strip and keeps every column at
+least 1 um long.
+
+11.3 Start-up slow on the extraction
+------------------------------------
+The first drawing started in 52 ns at tt (scratch runs of the bias bench
+on the extracted cell), because the weak pull-ups of the kick and start-up
+nodes charged 32 and 21 fF of wiring. Short local jumpers cut these to 6.7
+and 6.2 fF (37.5 ns). At ss_cold it then read 60 ns, because ``ncore``
+coupled up from its neighbours during the supply ramp, so that the start-up
+circuit saw a core that had not started. ``ncore`` now runs beside nets that
+stay low through the ramp (38.3, 45.2 and 37.6 ns at tt, ss_cold and
+ff_hot, bias bench on the extraction).
+
+11.4 Replica on the drawn units
+-------------------------------
+On the extraction ``nbias`` settles 18 mV higher at ss_cold than on the
+schematic (0.900 against 0.882 V, bias bench), and the bench's unit current
+reads 16 % above its own schematic resistor unit there. The replica's
+ring-load units extract as the kit's fixed-width 0.69 um resistor, as the
+VCO core's loads do, while the bench's reference unit is the generic
+resistor of the schematic, so the replica now matches the drawn ring rather
+than the schematic one. The swing that it holds is unchanged (0.535 V at
+ss_cold).
