@@ -549,13 +549,26 @@ circuit saw a core that had not started. ``ncore`` now runs beside nets that
 stay low through the ramp (38.3, 45.2 and 37.6 ns at tt, ss_cold and
 ff_hot, bias bench on the extraction).
 
-11.4 Replica on the drawn units
--------------------------------
+11.4 Replica tail drawn narrower than the ring tails
+----------------------------------------------------
 On the extraction ``nbias`` settles 18 mV higher at ss_cold than on the
-schematic (0.900 against 0.882 V, bias bench), and the bench's unit current
-reads 16 % above its own schematic resistor unit there. The replica's
-ring-load units extract as the kit's fixed-width 0.69 um resistor, as the
-VCO core's loads do, while the bench's reference unit is the generic
-resistor of the schematic, so the replica now matches the drawn ring rather
-than the schematic one. The swing that it holds is unchanged (0.535 V at
-ss_cold).
+schematic (0.900 against 0.882 V, bias bench), and the bench's 1 um unit
+current reads 16 % above its schematic target there. The replica tail XMr
+(w=3) is drawn as two 1.5 um fingers, while the ring's tails are drawn as
+2.5 um fingers, and a narrow finger carries less current per micron (ss,
+-40 C, 0.9 V gate, 0.5 V drain: 9.05, 10.00 and 10.24 uA/um for fingers of
+1.5, 2.5 and 3 um, scratch operating point), so the loop raises ``nbias``
+until the replica carries its current and every wider tail carries more.
+
+Three attempts were made on the bias bench at the extraction. XMr drawn as
+one 3 um finger put ``nbias`` back at 0.884 V and the unit within 2.2 %, but
+the start-up at ss_cold grew from 45.2 to 51.4 ns against the 50 ns limit;
+the supply-ramp start waits about 8 ns for the start-up node and then
+overshoots to 2.6 times the final current while the kick holds the
+amplifier's output high, and the release from a held-high output is slew
+limited. A sense device twice as wide under the kick (XMks) brought the ramp
+start to 44.3 ns, but the release from a held-high output stayed at 51.3 ns.
+Amplifier tails twice as wide then brought that release to 37.6 ns, but the
+ramp start rose to 53.4 ns, because the amplifier sinks more against the
+kick. The cell is kept as first drawn (two 1.5 um fingers, 45.2 ns), and the
+replica's finger width is an open item.
