@@ -570,5 +570,14 @@ limited. A sense device twice as wide under the kick (XMks) brought the ramp
 start to 44.3 ns, but the release from a held-high output stayed at 51.3 ns.
 Amplifier tails twice as wide then brought that release to 37.6 ns, but the
 ramp start rose to 53.4 ns, because the amplifier sinks more against the
-kick. The cell is kept as first drawn (two 1.5 um fingers, 45.2 ns), and the
-replica's finger width is an open item.
+kick, and a kick twice as strong on top of that left it at 53.1 ns. In that
+run the kick held the amplifier's output at 1.45 V until ``nbias`` had passed
+its final value (the kick's sense node falls about 3 ns after its trip), so
+the tail current overshot to 2.7 times its final value and rang for 30 ns.
+
+With the cell as first drawn and its extraction in the loop (wake bench at
+the three corners, ``signoff sim`` with the bias cell's merged extraction),
+ss_cold did not lock at 1.14, 1.2 or 1.26 GHz, and the control common mode
+fell to 0.74 V at wake there and 0.90 V at tt. The loop benches therefore
+still take the bias cell from its schematic, and the drawn cell serves the
+core's own bench.
