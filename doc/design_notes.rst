@@ -515,6 +515,21 @@ between them (vco_core bench at tt, edge spread 3.44 ps before and 3.40 ps
 after). The clock inputs still carry about 9 fF more than the data inputs,
 because the clock lines run on to the dummy latches.
 
+10.4 Lock latch stuck on its extraction
+---------------------------------------
+With the lock latch's extraction in the loop benches, ``ready`` never rose
+at typical_hot and fast_hot_low at 1.14, 1.2 and 1.26 GHz (make crossings at
+commit 5928db4), and at tt at 1.2 GHz (wake bench, signoff sim at commit
+75f5d82), although the loop locked in each of these runs (static error 3 to
+7 ps, step overshoot 11 to 16 %). A rerun of the typical_hot case at
+1.2 GHz that saved the latch's outputs shows both flip-flops held at their
+reset state from 40 to 190 ns (q_p 1.31 V against q_n 1.79 V, f alike), so
+the latch did not sample. Its shifted clock nodes carry 19.5 and 21.2 fF of
+wiring, mostly the vss shields laid beside them, against the schematic's
+3 fF estimate, and the clock reaches them through 100 fF coupling
+capacitors, so the clock pairs see about 13 % less swing. The loop benches
+take the lock latch from its schematic until this is mended.
+
 11. Drawn Bias Cell
 ===================
 
