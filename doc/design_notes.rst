@@ -527,8 +527,11 @@ reset state from 40 to 190 ns (q_p 1.31 V against q_n 1.79 V, f alike), so
 the latch did not sample. Its shifted clock nodes carry 19.5 and 21.2 fF of
 wiring, mostly the vss shields laid beside them, against the schematic's
 3 fF estimate, and the clock reaches them through 100 fF coupling
-capacitors, so the clock pairs see about 13 % less swing. The loop benches
-take the lock latch from its schematic until this is mended.
+capacitors. A scratch rerun of the same case with the four coupling
+capacitors of the extraction at 10 by 10 um instead of 7 by 7 um left both
+flip-flops held just the same, so that loss of swing is not the cause, and
+the cause is not found yet. The loop benches take the lock latch from its
+schematic until this is mended.
 
 11. Drawn Bias Cell
 ===================
