@@ -153,6 +153,29 @@ def worst(values):
     return max(values, key=abs)
 
 
+def duty(time, value, start, stop):
+    """Percentage of whole cycles inside [start, stop) that value spends above zero.
+
+    The cycles run from the first rising crossing in the window to the last,
+    so a window that is not a whole number of periods adds no error.
+    """
+    rises = crossings(time, value, 0.0, True)
+    rises = rises[(rises >= start) & (rises < stop)]
+    if len(rises) < 2:
+        raise MeasureError("fewer than two rising edges for a duty")
+    cycles = np.diff(rises)
+    if np.any(np.abs(cycles - np.median(cycles)) > 0.25 * np.median(cycles)):
+        raise MeasureError("cycles of unequal length for a duty")
+    falls = crossings(time, value, 0.0, False)
+    high = 0.0
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if len(inside) != 1:
+            raise MeasureError("not one falling edge in each cycle for a duty")
+        high += inside[0] - first
+    return 100 * high / (rises[-1] - rises[0])
+
+
 # ==============================================================================
 # Wake bench
 # ==============================================================================
@@ -199,6 +222,10 @@ def wake_figures(vectors):
 
     figures = {"locked": 1 if locked else 0}
     figures["static_ps"] = worst(list(static.values())) * 1e12
+    figures["static_rise_ps"] = static[True] * 1e12
+    figures["static_fall_ps"] = static[False] * 1e12
+    figures["ref_duty_pct"] = duty(time, reference, lock_start, step_time)
+    figures["out_duty_pct"] = duty(time, output, lock_start, step_time)
     figures["spread_ps"] = max(spread.values()) * 1e12
     figures["edge_ratio"] = (
         transition_time(time, output, lock_start, step_time)

@@ -47,13 +47,14 @@ def write(path, columns):
 def wake_vectors(rise_error=0.0, fall_error=0.0, pattern=(0.0, 0.0, 0.0),
                  vco_edge=100e-12, overshoot=0.0, ready_at=100e-9, early=(0.0, 0.0),
                  period=PERIOD, slip=0.0, step_time=STEP_TIME, fall_early=None,
-                 fall_overshoot=None):
+                 fall_overshoot=None, ref_fall_shift=0.0):
     """A locked loop's detector inputs, with the disturbances named.
 
     early holds the output edges off by a value until a time, and
     fall_early does so for the falling edges alone where it is given;
     overshoot and fall_overshoot likewise give the output's first 10 ns after
-    the step that much more than the step.
+    the step that much more than the step. ref_fall_shift moves the
+    reference's falling edges alone, which changes its duty.
     """
     time = np.arange(0, END, 2e-12)
     count = int(END / period) + 2
@@ -76,6 +77,7 @@ def wake_vectors(rise_error=0.0, fall_error=0.0, pattern=(0.0, 0.0, 0.0),
 
     src_r, src_f = clock_edges(0.0, count, step, period)
     ref_r, ref_f = clock_edges(80e-12, count, step, period)
+    ref_f = ref_f + ref_fall_shift
     vco_r, _ = clock_edges(80e-12 + period / 4, count,
                            lambda t: follow(t - period / 4, overshoot, early), period * (1 + slip))
     _, vco_f = clock_edges(80e-12 + period / 4, count,
@@ -116,6 +118,45 @@ def test_static_error_sign():
 def test_static_error_takes_worse_edge(rise, fall, expected):
     figures = edges.wake_figures(wake_vectors(rise_error=rise, fall_error=fall))
     assert figures["static_ps"] == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-12, -8e-12), (-8e-12, 3e-12)])
+def test_edges_printed_apart(rise, fall):
+    figures = edges.wake_figures(wake_vectors(rise_error=rise, fall_error=fall))
+    assert figures["static_rise_ps"] == pytest.approx(rise * 1e12, abs=0.2)
+    assert figures["static_fall_ps"] == pytest.approx(fall * 1e12, abs=0.2)
+    assert figures["static_ps"] == pytest.approx(-8.0, abs=0.2)
+
+
+def test_duty_known_answer():
+    figures = edges.wake_figures(wake_vectors(rise_error=-5e-12, fall_error=15e-12,
+                                              ref_fall_shift=-25e-12))
+    assert figures["out_duty_pct"] == pytest.approx(50 + 20e-12 / PERIOD * 100, abs=0.05)
+    assert figures["ref_duty_pct"] == pytest.approx(50 - 25e-12 / PERIOD * 100, abs=0.05)
+    assert figures["static_rise_ps"] == pytest.approx(-5.0, abs=0.2)
+    assert figures["static_fall_ps"] == pytest.approx(40.0, abs=0.2)
+
+
+@pytest.mark.parametrize("ref_shift, out_shift", [(30e-12, 0.0), (0.0, 30e-12)])
+def test_duty_keeps_reference_and_output_apart(ref_shift, out_shift):
+    figures = edges.wake_figures(wake_vectors(fall_error=out_shift, ref_fall_shift=ref_shift))
+    assert figures["ref_duty_pct"] == pytest.approx(50 + ref_shift / PERIOD * 100, abs=0.05)
+    assert figures["out_duty_pct"] == pytest.approx(50 + out_shift / PERIOD * 100, abs=0.05)
+
+
+def test_duty_of_stopped_clock_fails():
+    time = np.arange(0, 10e-9, 2e-12)
+    with pytest.raises(edges.MeasureError):
+        edges.duty(time, np.full(len(time), 0.3), 0.0, 10e-9)
+
+
+def test_duty_with_extra_edge_fails():
+    time = np.arange(0, 10 * PERIOD, 1e-12)
+    value = np.sign(np.sin(2 * np.pi * time / PERIOD) + 1e-9)
+    assert edges.duty(time, value, 0.0, 10 * PERIOD) == pytest.approx(50.0, abs=0.05)
+    value[(time > 3.2 * PERIOD) & (time < 3.25 * PERIOD)] = -1.0
+    with pytest.raises(edges.MeasureError):
+        edges.duty(time, value, 0.0, 10 * PERIOD)
 
 
 def test_ring_cycle_average_removes_pattern():
@@ -330,3 +371,7 @@ def test_whole_file_round_trip(tmp_path, capsys):
     values = dict(line.split(" = ") for line in printed.splitlines())
     assert values["locked"] == "1"
     assert float(values["static_ps"]) == pytest.approx(4.0, abs=0.2)
+    assert float(values["static_rise_ps"]) == pytest.approx(4.0, abs=0.2)
+    assert float(values["static_fall_ps"]) == pytest.approx(4.0, abs=0.2)
+    assert float(values["ref_duty_pct"]) == pytest.approx(50.0, abs=0.05)
+    assert float(values["out_duty_pct"]) == pytest.approx(50.0, abs=0.05)
