@@ -117,8 +117,8 @@ XRgx   cg_bias  cg_x     vss     sky130_fd_pr__res_high_po w=0.35 l=4.06  $ as i
 XRgy   cg_bias  cg_y     vss     sky130_fd_pr__res_high_po w=0.35 l=4.06  $ as in vco_core
 XMgx   ref_n    cg_x     sum_x   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
 XMgy   ref_p    cg_y     sum_y   vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as in vco_core
-XRop   vdd      ref_p    vss     sky130_fd_pr__res_high_po w=1.41 l=4.0  $ as in vco_core
-XRon   vdd      ref_n    vss     sky130_fd_pr__res_high_po w=1.41 l=4.0  $ as in vco_core
+XRop   vdd      ref_p    vss     sky130_fd_pr__res_high_po w=5.73 l=19.88  $ as in vco_core
+XRon   vdd      ref_n    vss     sky130_fd_pr__res_high_po w=5.73 l=19.88  $ as in vco_core
 Cwx    sum_x    vss      5f  $ wire estimate
 Cwy    sum_y    vss      5f  $ wire estimate
 Cwop   ref_p    vss      5f  $ wire estimate
@@ -128,13 +128,15 @@ Cwon   ref_n    vss      5f  $ wire estimate
 * Duty sense
 * ------------------------------------------------------------------------------
 * ref rises and falls with different shapes, so its mean is not its duty.
-* A small pair switches its whole tail on the crossings of ref, and its
-* loads average the steered current over 10 ns.
-XMsa   sns_n    ref_p    ssrc    vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small load on ref, steers fully within 0.1 V
-XMsb   sns_p    ref_n    ssrc    vss  sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMsa
+* A pair switches its whole tail on the crossings of ref, and its loads
+* average the steered current over 10 ns. The offset of this pair and of
+* its loads is not trimmed by the loop and sets the shaped duty under
+* mismatch (1.7 mV/ps at the crossings of ref), so both are large.
+XMsa   sns_n    ref_p    ssrc    vss  sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 um2, low current density for a short steering range
+XMsb   sns_p    ref_n    ssrc    vss  sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XMsa
 XMst   ssrc     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
-XRsp   vdd      sns_p    vss     sky130_fd_pr__res_high_po w=0.35 l=61.22  $ 62k, 25 mV per 1 % of duty, level vdd-0.62 V
-XRsn   vdd      sns_n    vss     sky130_fd_pr__res_high_po w=0.35 l=61.22  $ matches XRsp
+XRsp   vdd      sns_p    vss     sky130_fd_pr__res_high_po w=1 l=189.3  $ 62k, 25 mV per 1 % of duty, level vdd-0.62 V, 189 um2
+XRsn   vdd      sns_n    vss     sky130_fd_pr__res_high_po w=1 l=189.3  $ matches XRsp
 XCsp   sns_p    vss      sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9  $ 160 fF, 10 ns
 XCsn   sns_n    vss      sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9  $ 160 fF, 10 ns
 Cwsp   sns_p    vss      3f  $ wire estimate

@@ -184,7 +184,10 @@ XRgx   cg_bias  cg_x     vss     sky130_fd_pr__res_high_po w=0.35 l=4.06  $ 5k, 
 XRgy   cg_bias  cg_y     vss     sky130_fd_pr__res_high_po w=0.35 l=4.06  $ 5k, inductive source
 XMgx   out_p    cg_x     sum_x   vss  sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ carries 250 to 500 uA
 XMgy   out_n    cg_y     sum_y   vss  sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ carries 250 to 500 uA
-XRop   vdd      out_p    vss     sky130_fd_pr__res_high_po w=1.41 l=4.0  $ 1.2k, I*R = 0.3 V
-XRon   vdd      out_n    vss     sky130_fd_pr__res_high_po w=1.41 l=4.0  $ 1.2k, I*R = 0.3 V
+* The output crosses zero at about 1.3 mV/ps, so a mismatch of the two
+* loads moves its rising and falling edges apart and sets the output duty.
+* Each load is drawn at 114 um2 to keep that offset small.
+XRop   vdd      out_p    vss     sky130_fd_pr__res_high_po w=5.73 l=19.88  $ 1.2k, I*R = 0.3 V, 114 um2
+XRon   vdd      out_n    vss     sky130_fd_pr__res_high_po w=5.73 l=19.88  $ 1.2k, I*R = 0.3 V, 114 um2
 
 .ends vco_core

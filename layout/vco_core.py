@@ -49,7 +49,7 @@ RES = {
     "dl":   (0.69, 3.13),
     "cgb":  (0.35, 10.34),
     "cgg":  (0.35, 4.06),
-    "out":  (1.41, 4.0),
+    "out":  (5.73, 19.88),
 }
 
 # cap_mim_m3_1 side
@@ -594,8 +594,10 @@ def right_block(c, bands, columns, x0):
     c.wire("met2", heads[0][1][0], heads[0][1][1] + 0.6, heads[-1][1][0], heads[-1][1][1] + 0.6)
     columns.tap("vdd", heads[0][1][0], heads[0][1][1] + 0.6, "met2")
 
+    # the gate and bias rows stack above the loads, clear of their heads
+    gates_y = pair.bus[-1] + 4.3 + RES["out"][1] + 8.0
     width, length = RES["cgg"]
-    gates = resistor_row(c, x0 + 0.5, pair.bus[-1] + 16.3, width, [length] * 4, width + 1.0)
+    gates = resistor_row(c, x0 + 0.5, gates_y, width, [length] * 4, width + 1.0)
     for net, (bottom, top) in zip(("vdd", "cg_x", "cg_y", "vdd"), gates):
         if net == "vdd":
             c.wire("met1", bottom[0], bottom[1], top[0], top[1], 0.37)
@@ -616,7 +618,7 @@ def right_block(c, bands, columns, x0):
     columns.tap("cg_y", gates[2][0][0], gates[2][0][1] - 0.7, "met2")
 
     width, length = RES["cgb"]
-    bias = resistor_row(c, x0 + 0.5, pair.bus[-1] + 29.3, width, [length])
+    bias = resistor_row(c, x0 + 0.5, gates_y + 13.0, width, [length])
     (bx, by), (tx, ty) = bias[0]
     c.stack(bx, by, "met1", "met2")
     columns.tap("cg_bias", bx, by, "met2")
