@@ -35,7 +35,7 @@ MOS = {
     # swing reference and replica
     "dsw":  (20.0,  0.5,  5),
     "c":    (24.0,  0.15, 6),
-    "r":    (3.0,   1.0,  2),
+    "r":    (3.0,   1.0,  1),
     # error amplifier
     "aa":   (8.0,   1.0,  4),
     "ab":   (8.0,   1.0,  4),
@@ -243,7 +243,7 @@ def logic_n_rows():
 
 def driver_n_rows():
     wf_c, l_c = fingers("c", 6)
-    wf_r, l_r = fingers("r", 2)
+    wf_r, l_r = fingers("r", 1)
     wf_6, l_6 = fingers("m6", 5)
     wf_x, l_x = fingers("x", 1)
     replica = ["rdrain"] + ["tap", "rep", "tap", "rdrain"] * 3
@@ -251,7 +251,7 @@ def driver_n_rows():
     assert count_gates(replica, "tap", "rep") == 6 and count_gates(diode, "nbias", "nbias") == 5
     return [
         (l_c, wf_c, replica),
-        (l_r, wf_r, ["vss", "nbias", "rdrain", "nbias", "vss"]),
+        (l_r, wf_r, ["vss", "nbias", "rdrain"]),
         (l_6, wf_6, diode),
         (l_x, wf_x, ["vss", "amp_out", "pdrv"]),
     ]
