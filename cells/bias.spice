@@ -22,7 +22,7 @@ XM3    pgate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32 a
 XM4    ncore  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 mirror
 
 * core start-up
-XMsp   st     ncore  stp    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pull-up, near off once ncore is up
+XMsp   st     ncore  stp    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.24 as=0.24 pd=2.26 ps=2.26  $ pull-up, trips XMs before the ramp ends
 XMse   stp    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ switch
 XMsn   st     ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wins once ncore is up
 XMsd   st     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ switch
@@ -81,8 +81,8 @@ XRz    amp_out amp_cz vss   sky130_fd_pr__res_high_po w=0.69 l=20  $ zero near t
 * While nbias is below the kick's trip point, the kick charges the amplifier
 * output much faster than the amplifier can, so a start from vss does not
 * wait for the amplifier to slew. It trips below the operating nbias.
-XMkp   kn     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up
-XMks   kn     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ beats the pull-up near Vt
+XMkp   kn     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, fast enough to kick during the ramp
+XMks   kn     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so the kick releases early
 XMkd   kn     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ kick off while disabled
 XMki   knb    kn     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ logic
 XMkj   knb    kn     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ logic
@@ -102,10 +102,13 @@ XM6    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8  a
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
+* The amplifier's output is discharged through the zero resistor, from the
+* compensation capacitor. An output forced high while disabled then leaves
+* the capacitor empty, and the loop starts from vss rather than slewing down.
 XMpg   pgate  en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
 XMpc   ncore  enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
 XMpa   amp_d  en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
-XMpo   amp_out enb   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
+XMpo   amp_cz enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
 XMpp   pdrv   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch
 XMpn   nbias  enb    vss    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ every tail off
 .ends bias

@@ -18,7 +18,7 @@ MOS = {
     "m2":   (8.0,   1.0,  4),
     "m3":   (8.0,   0.5,  4),
     "m4":   (8.0,   0.5,  4),
-    "sp":   (0.42,  2.0,  1),
+    "sp":   (0.84,  1.0,  1),
     "se":   (0.42,  0.15, 1),
     "sn":   (2.0,   0.15, 1),
     "sd":   (0.42,  0.15, 1),
@@ -44,8 +44,8 @@ MOS = {
     "la":   (16.0,  1.0,  4),
     "lb":   (16.0,  1.0,  4),
     # amplifier kick
-    "kp":   (0.42,  4.0,  1),
-    "ks":   (1.0,   1.0,  1),
+    "kp":   (0.42,  2.0,  1),
+    "ks":   (8.0,   1.0,  4),
     "kd":   (0.42,  0.15, 1),
     "ki":   (0.42,  0.15, 1),
     "kj":   (0.84,  0.15, 1),
@@ -82,7 +82,7 @@ BANDS = [
     ("mirror_p", "p", 4.0, ["pdrv", "pgate", "amp_d", "amp_out", "dtop", "nbias", "ncore"],
      ["pdrv", "amp_d", "pgate", "enb", "knb"]),
     ("logic_p", "p", 1.0, ["kn", "st", "stp", "knb", "enb", "pgate", "amp_d", "pdrv"], ["en", "enb", "ncore", "kn"]),
-    ("logic_n", "n", 2.0, ["knb", "pgate", "amp_out", "enb", "ncore", "nbias", "st", "kn"],
+    ("logic_n", "n", 2.0, ["knb", "pgate", "amp_cz", "enb", "ncore", "nbias", "st", "kn"],
      ["kn", "st", "en", "enb", "ncore", "nbias"]),
 ]
 
@@ -91,7 +91,7 @@ BANDS = [
 # bands by a short met3 jumper beside its rows (LOCAL), and stp stays
 # inside its band.
 COLUMN_NETS = ["vss", "vdd", "en", "nbias", "enb", "ncore", "src", "pgate", "dtop", "tap", "asrc_a", "asrc_b",
-               "amp_d", "pdrv", "amp_out", "rdrain", "rep", "knb"]
+               "amp_d", "pdrv", "amp_out", "rdrain", "rep", "knb", "amp_cz"]
 LOCAL = ["st", "kn", "stp"]
 PORTS = ["vdd", "vss", "en", "nbias"]
 COLUMN_X0 = 0.5
@@ -230,13 +230,15 @@ def logic_n_rows():
     assert fingers("po", 1) == (wf_pc, l_pc)
     wf_sd, l_sd = fingers("sd", 1)
     assert fingers("kd", 1) == fingers("ie", 1) == fingers("ki", 1) == (wf_sd, l_sd)
-    wf_ks, l_ks = fingers("ks", 1)
+    wf_ks, l_ks = fingers("ks", 4)
+    sense = ["vss", "nbias", "kn", "nbias", "vss", "nbias", "kn", "nbias", "vss"]
+    assert count_gates(sense, "nbias", "kn") == 4
     return [
         (l_s, wf_s, ["st", "ncore", "vss", "st", "pgate"]),
         (l_sd, wf_sd, ["st", "enb", "vss", "enb", "kn"]),
-        (l_ks, wf_ks, ["vss", "nbias", "kn"]),
+        (l_ks, wf_ks, sense),
         (l_sd, wf_sd, ["enb", "en", "vss", "kn", "knb"]),
-        (l_pc, wf_pc, ["ncore", "enb", "vss", "enb", "amp_out"]),
+        (l_pc, wf_pc, ["ncore", "enb", "vss", "enb", "amp_cz"]),
         (l_pn, wf_pn, ["nbias", "enb", "vss", "enb", "nbias"]),
     ]
 
@@ -394,11 +396,12 @@ def passives(c, x0, y0):
     above.append((*heads[0][1], "vss"))
     x += width + ARRAY_GAP
 
-    # zero resistor and the compensation MIM; the top plate is reached on met4
+    # zero resistor and the compensation MIM, whose top plate is reached on met4
     width, length = RES["z"]
     heads = resistor_row(c, x, y0, width, [length])
     below.append((*heads[0][0], "amp_out"))
     (zx, zy) = heads[0][1]
+    above.append((zx, zy, "amp_cz"))
     x += width + ARRAY_GAP
     strap_y = y0 + CAP_SIDE - 0.8
     mim(c, x, y0, CAP_SIDE, strap_y)
