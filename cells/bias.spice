@@ -22,11 +22,11 @@ XM3    pgate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32 a
 XM4    ncore  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 mirror
 
 * core start-up
-XMsp   st     ncore  stp    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.24 as=0.24 pd=2.26 ps=2.26  $ pull-up, trips XMs before the ramp ends
+XMsp   st     ncore  stp    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.24 as=0.24 pd=2.26 ps=2.26  $ pull-up, core up 4 ns after the ramp at ss_cold
 XMse   stp    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ switch
 XMsn   st     ncore  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wins once ncore is up
 XMsd   st     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ switch
-XMs    pgate  st     vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ starts the core within 2 ns of the ramp
+XMs    pgate  st     vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pulls pgate down once st is up
 
 * ------------------------------------------------------------------------------
 * Swing reference
@@ -81,7 +81,7 @@ XRz    amp_out amp_cz vss   sky130_fd_pr__res_high_po w=0.69 l=20  $ zero near t
 * While nbias is below the kick's trip point, the kick charges the amplifier
 * output much faster than the amplifier can, so a start from vss does not
 * wait for the amplifier to slew. It trips below the operating nbias.
-XMkp   kn     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, fast enough to kick during the ramp
+XMkp   kn     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, kick on 8 ns after enable at ss_cold
 XMks   kn     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so the kick releases early
 XMkd   kn     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ kick off while disabled
 XMki   knb    kn     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ logic
