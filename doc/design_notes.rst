@@ -599,3 +599,43 @@ ss_cold did not lock at 1.14, 1.2 or 1.26 GHz, and the control common mode
 fell to 0.74 V at wake there and 0.90 V at tt. The loop benches therefore
 still take the bias cell from its schematic, and the drawn cell serves the
 core's own bench.
+
+12. Static Error under Mismatch
+===============================
+
+12.1 Group reruns off the sign-off draws
+----------------------------------------
+Group reruns of a sign-off sample first gave figures that did not add up to
+the sample's own, because ngspice ran without signoff's start-up file, whose
+``ngbehavior=hsa`` changes the order of the random draws, and because a
+wrapper subcircuit that takes parameters shifts the draws of the devices
+after it. With the same start-up file and wrappers without parameters, the
+draws match the sign-off netlist device by device, and within one draw the
+groups' shifts add up to the whole sample's.
+
+12.2 Duty of the two detector inputs
+------------------------------------
+The rising and falling static errors of a sample differ by about 8.4 ps for
+each percent of duty between the VCO's output and the shaped reference
+(wake bench at tt, 16 samples). The reference duty under mismatch (47.0 to
+52.5 %) came from the offset of the shaper's duty-sense pair and its
+averaging resistors, which the duty loop cannot null, and the output duty
+(46.9 to 53.8 %) from the VCO's output loads, ring and drivers; in sample 9
+the output loads alone gave 52.61 % against 53.79 % for the whole sample.
+The sense pair is now w=8 l=0.5 and its resistors w=1 l=189.3, and the
+output loads (with the shaper's copy) w=5.73 l=19.88. The reference duty
+now spans 49.03 to 50.99 %; the output duty spread did not fall (sigma 1.84
+against 1.86 %), because the ring and driver groups set it in the other
+samples.
+
+12.3 Output loads low after scaling
+-----------------------------------
+Scaling the output loads' length with their width (w=5.73 l=16.26) gave
+0.99 kohm instead of 1.2 kohm, because the head resistance does not scale,
+and the VCO's swing fell 9 %. The loads are l=19.88.
+
+12.4 Sense pair loads the reference
+-----------------------------------
+The larger sense pair loads the shaped reference: its swing fell from 486
+to 444 mV at tt and the duty loop's margin from 70.2 to 61.5 degrees
+(53.7 degrees at ss_cold, shaper_duty bench). Every row still holds.
