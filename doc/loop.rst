@@ -84,46 +84,68 @@ taken on the schematic core before it was drawn.
 ==============================
 
 The stretch row holds the mean plus three sigma of the static error over
-16 fixed-seed mismatch samples at tt. Before the core was drawn, the 16
-samples of a ``signoff run signoff/fatrill.toml`` on commit 3b2b83f (the
-schematic with estimated wiring) gave static errors from -21.7 to
-+27.0 ps, with the nominal run at +1.6 ps.
+16 fixed-seed mismatch samples at tt. The static figure is the worse of the
+rising-edge and falling-edge errors, with its sign. The wake bench also
+prints both edges apart and the duty of the detector's two inputs over the
+lock window (``static_rise_ps``, ``static_fall_ps``, ``ref_duty_pct`` and
+``out_duty_pct``). The two edges split by about 8.4 ps for each percent of
+duty between the VCO's output and the shaped reference, which the XOR
+detector averages out and the worse-edge figure does not.
 
-To find which devices set that spread, samples 4 (+27.0 ps) and 13
-(-21.7 ps) were rerun outside sign-off with mismatch left on in one group of
-cells at a time and set to zero in the others, by a local
-``mismatch_factor`` parameter in each subcircuit of the run's own netlist.
-The table below gives the static error of each rerun.
+Each group of devices was studied by rerunning sign-off samples with the
+kit's mismatch left on in that group alone (a ``mismatch_factor`` of 0 in
+every subcircuit, 1 in small wrappers around the group's devices, with
+signoff's own start-up file so that the draws match the sign-off netlist
+device by device). The table below gives the groups of sample 9 of the CI
+run of commit 0586ff6 (rise and fall in ps, duty in %); the nominal run reads
+1.2, 1.4, 50.15 and 50.17.
 
-==========================================  ===========  ===========
-Mismatch left on in                         Sample 4     Sample 13
-==========================================  ===========  ===========
-every cell (the sign-off run)               +27.0 ps     -21.7 ps
-shaper                                      +2.8 ps      +4.1 ps
-detector halves and filter                  -4.8 ps      -3.8 ps
-lock latch, level converter, buffers        +1.7 ps      +1.7 ps
-VCO core, amplifier and bias                +8.8 ps      +10.6 ps
-==========================================  ===========  ===========
+=====================================================  ======  ======  ========  ========
+Mismatch left on in                                    Rise    Fall    Ref duty  Out duty
+=====================================================  ======  ======  ========  ========
+every device (the sign-off sample)                     -17.0   28.1    48.40     53.79
+shaper duty-sense pair, its tail, resistors and caps   -5.80   8.56    48.42     50.14
+shaper duty amplifier and integrator                   1.08    1.55    50.11     50.17
+shaper limiters, trim and slice                        1.44    0.96    50.23     50.17
+VCO ring (pairs, latches, loads)                       -0.70   3.42    50.15     50.62
+VCO drivers (pairs, loads)                             -1.54   4.12    50.15     50.83
+VCO output slice                                       -8.85   12.10   50.14     52.66
+VCO output loads alone                                 -8.76   11.84   50.14     52.61
+detector halves                                        4.46    4.61    50.16     50.17
+=====================================================  ======  ======  ========  ========
 
-No single group accounts for the spread, and the groups' shifts from the
-nominal run do not add up to the whole sample's. The draws of a group
-alone may not be the draws that the same devices took in the whole
-sample, so these reruns show each group's own size of effect (a few
-picoseconds) rather than a breakdown of samples 4 and 13. The spread is
-not resolved and no device has been resized for it yet.
+Two further draws (seeds 9 and 14 run outside signoff's start-up file, so
+valid draws but not the CI samples) put the detector halves at -16.3 and
+-12.7 ps on both edges, the VCO drivers at 48.84 and 49.75 % of output duty
+and the ring at 49.52 and 50.46 %, and every other group (amplifier, filter,
+control path, bias, latch, buffers) within 1.5 ps of the nominal. The
+reference duty is set by the duty-sense group, whose offset the duty loop
+cannot null, the output duty by the output loads, ring and drivers, and the
+mean of the two edges by the detector halves.
 
-On the drawn core, the CI run of commit 0586ff6 gave the 16 samples'
-static errors below, in picoseconds, with a mean of 7.4 ps, a standard
-deviation of 16.6 ps and a mean plus three sigma of 57.3 ps.
+The duty-sense pair (now w=8 l=0.5), its averaging resistors (w=1 l=189.3)
+and the VCO's output loads (w=5.73 l=19.88) were enlarged (design note
+12.2). The 16 samples then read as below (``signoff sim
+signoff/fatrill.toml wake --corner tt --at fref=1.2e9 --at full=0`` at
+commit f609dc7, schematic next stages, core extracted).
 
-    -24.1 -12.8 -12.7 -12.6 -10.5 9.0 9.4 11.2 13.5 16.3 17.1 17.8 18.2
-    19.2 28.1 32.0
+==========================  ===========================  ===========================
+Figure                      CI run of commit 0586ff6     After resizing (f609dc7)
+==========================  ===========================  ===========================
+static_ps, mean             7.4 ps                       7.55 ps
+static_ps, sigma            16.6 ps                      15.16 ps
+mean plus three sigma       57.3 ps                      53.0 ps
+reference duty              47.0 to 52.5 %               49.03 to 50.99 %
+output duty                 46.9 to 53.8 %               46.41 to 52.96 %
+==========================  ===========================  ===========================
 
-No sample lies within 9 ps of zero, although the nominal run reads 1.4 ps.
-The static figure is the worse of the rising-edge and falling-edge errors,
-with its sign, so a sample whose two edges split evenly about a small mean
-reads as one or the other sign. That points to a duty error of the VCO's
-output (or of the shaped input) under mismatch, which the XOR detector
-averages out and the worse-edge figure does not. The VCO's output duty has no
-loop of its own. The rising and falling errors of each sample are not yet
-printed apart, so this reading is not confirmed.
+The stretch row is still missed. The detector halves' offset (sigma near
+9 ps on the mean of the two edges, about 27 ps of three sigma alone) and
+the output duty from the ring and drivers (sigma 1.8 %) remain. Resizing the
+detector's pairs (w=6 l=0.3 from w=3 l=0.15) and selectors is the next
+step; the ring's loads move its frequency, so their resizing needs the
+codes re-centred. If area in the ring and drivers cannot cut the output
+duty spread, a duty loop on the VCO output would be needed, which is a
+change of the architecture and has not been reviewed. The figure of the
+final CI run is in the README.
+
