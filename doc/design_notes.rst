@@ -600,6 +600,24 @@ fell to 0.74 V at wake there and 0.90 V at tt. The loop benches therefore
 still take the bias cell from its schematic, and the drawn cell serves the
 core's own bench.
 
+11.5 Start-up and kick on the extraction
+----------------------------------------
+With XMr drawn as one 3 um finger, the start-up was mended on the extraction
+(bias bench): the start-up pull-up is w=0.84 l=1 (the core is up 4.2 ns
+after the ramp at ss_cold instead of about 28 ns), the kick's pull-up l=2
+and its sense device w=8, so that the kick comes on sooner and releases
+below the final ``nbias``, and the power-down switch empties the
+compensation capacitor instead of grounding the amplifier's output, so an
+output held high has nothing to slew off at enable. Start-up reads 35.4,
+42.0 and 34.0 ns at tt, ss_cold and ff_hot, loop margin 61.4, 66.0 and
+57.0 degrees. Three rejected tries in scratch runs: a clamp on the
+amplifier's output (below the operating output at tt and ff_hot), a
+source-follower kick (73.5 ns at ss_cold) and a weaker kick device
+(50.2 ns). With this extraction in the loop, ready never rose at ss_cold
+at 1.14 GHz and came at 173 ns at tt at 1.14 GHz, although the loop locked
+in both runs (wake bench, scratch runs), so the loop benches keep the
+schematic, which carries the same sizes.
+
 12. Static Error under Mismatch
 ===============================
 
