@@ -411,7 +411,7 @@ error at 1.43 and 1.44 ps, overshoot 16.73 and 16.74 % and ready at 83.04 ns
 in both. Each finger's mismatch is now drawn once for the whole set, with
 the kit's sigma scaled by the set's area through ``mult``, which has the
 same distribution as the fingers' own draws. The duty sweep of shaper_duty
-also stops at 100 ns, after its duty window, since only the default run's
+also stops at 100 ns (now 140 ns), after its duty window, since only the default run's
 loop gain feeds a row (40 s against 165 s a run).
 
 7. Shaper on the Real Bias
@@ -657,3 +657,12 @@ and the VCO's swing fell 9 %. The loads are l=19.88.
 The larger sense pair loads the shaped reference: its swing fell from 486
 to 444 mV at tt and the duty loop's margin from 70.2 to 61.5 degrees
 (53.7 degrees at ss_cold, shaper_duty bench). Every row still holds.
+
+12.5 Duty read before the loop settled
+--------------------------------------
+After the resizing, the shaped duty error read 1.42 % at ss_cold with a
+rail-to-rail input at 55 % duty (shaper_duty bench, window from 60 ns after
+``en``), and 0.71 % with the old sense pair, so the duty loop had not
+settled there. Read from 100 ns after ``en`` it is 0.47, 0.32 and 0.19 % at
+45, 50 and 55 % input duty (ss_cold, rail to rail), and the bench now reads
+it there.

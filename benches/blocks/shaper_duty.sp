@@ -16,11 +16,11 @@ Fatrill shaper duty bench
 
 * timing
 .param ten    = 10n
-.param tduty  = 70n
-.param tinj   = 105n
-.param twin   = 160n
+.param tduty  = 110n
+.param tinj   = 145n
+.param twin   = 200n
 .param probe  = 1
-.param tstop  = {probe > 0.5 ? 410n : 100n}
+.param tstop  = {probe > 0.5 ? 450n : 140n}
 .param fbase  = 4e6
 .param iamp   = 0.15u
 .csparam ten = {ten}
@@ -92,9 +92,9 @@ run
 * ------------------------------------------------------------------------------
 * Duty, swing and edge
 * ------------------------------------------------------------------------------
-* The bias is up 20 ns after en and the duty loop within the next 40 ns, so
-* the duty is read over 30 periods from tduty = en + 60 ns, before the probe
-* tones start.
+* The bias is up 20 ns after en, and at ss_cold with a rail-to-rail input the
+* duty loop takes up to 80 ns more, so the duty is read over 30 periods from
+* tduty = en + 100 ns, before the probe tones start.
 let vd = v(ref_p)-v(ref_n)
 let high = 0
 let k = 1
