@@ -93,11 +93,18 @@ core take most; that is over the 30 minutes aimed at. Open items stand in
 | lock_ind stays low while the VCO is stopped and the shaped input runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | One bad sample after ready clears ready | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-The drawn core's own configuration (`signoff/vco_core.toml`) passes DRC in
-Magic and KLayout, LVS and extraction in the same run, and its ring outputs
-carry 43.5 to 43.8 fF of wiring each. Its edge-spread row reads 2.7 to 3.8 ps
-on the extraction but stays open, because its bench includes the bias cell
-and next stages, which are not drawn. The loop and code tables are in
+The drawn cells' own configuration (`signoff/vco_core.toml`) holds the VCO
+core, the bias cell, the detector half, the lock latch and the output
+buffer, each drawn by its script under `layout/`. Their DRC in Magic and
+KLayout, LVS and extraction pass, the ring outputs carry 43.5 to 43.8 fF of
+wiring each, and the edge-spread row is met with every cell of its bench
+drawn (2.98 to 4.02 ps, `signoff run signoff/vco_core.toml` at commit
+fd8e2af). The loop benches simulate the core, the detector halves and the
+output buffer from their extractions, with parallel fingers merged by
+`layout/merge_fingers.py`; the bias cell and the lock latch are still
+simulated from their schematics, because with their extractions in the loop
+`ready` failed to rise in some runs (`signoff/pending`, design notes 10.4
+and 11.5). The loop and code tables and the mismatch study are in
 doc/loop.rst and the corner crossings in doc/crossings.rst.
 
 ## 3. Getting Started
@@ -113,8 +120,9 @@ make wake
 bash .ci/run
 ```
 
-`make test` draws the VCO core (`make gds`), runs the unit tests and then
-`signoff run` whole on each configuration in `signoff/`, and `make pending`
+`make test` draws the cells (`make gds`), extracts and merges them (`make
+extracted`), runs the unit tests and then `signoff run` whole on each
+configuration in `signoff/` at once, and `make pending`
 prints the open items. `make crossings` runs the corner crossings outside CI
 (doc/crossings.rst), and `make plot` redraws the layout picture.
 
@@ -128,8 +136,8 @@ The project needs the tools below on the path.
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog 13 | the lock detector under d_cosim |
 | Python 3 with NumPy and pytest | the measurement scripts under `benches/` and their tests |
-| KLayout's Python module (`klayout` from PyPI) | the VCO core's layout script `layout/vco_core.py` |
-| Magic and Netgen | DRC, LVS and extraction of the core, run by `signoff` |
+| KLayout's Python module (`klayout` from PyPI) | the layout scripts under `layout/` |
+| Magic and Netgen | DRC, LVS and extraction of the drawn cells, run by `signoff` |
 | SKY130 PDK in `$PDK_ROOT` | device models |
 
 ## 5. Contents
@@ -139,7 +147,7 @@ The repository holds the items below.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block, `xor_pd.spice` and `fatrill.spice` as parent levels |
-| `layout/` | the VCO core's layout script and its picture script |
+| `layout/` | one layout script per drawn cell, their shared primitives (`devices.py`), the finger-merging script and the picture script |
 | `rtl/` | `lockdet.sv` and its d_cosim wrapper |
 | `benches/` | the loop decks (`wake`, `ripple`, `sleep`), the bias bench, `vco_core.sp`, block benches under `blocks/`, `edges.py` and `ring_cap.py` |
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
