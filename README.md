@@ -93,7 +93,7 @@ core take most; that is over the 30 minutes aimed at. Open items stand in
 | lock_ind stays low while the VCO is stopped and the shaped input runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | One bad sample after ready clears ready | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-A later CI run, in a clean clone of commit 86f8af8 (25.6 minutes on 8 cores), failed two locked rows that the mismatch resizing and the bias cell's start-up changes of that commit's branch broke: `ripple_tie` read 21.9 ps at ss_cold and `no_clock_lock` read 1 at tt. Those regressions are not mended yet, so the table above stays that of commit 0586ff6.
+A later CI run, in a clean clone of commit 86f8af8 (25.6 minutes on 8 cores), failed two locked rows, after the mismatch resizing and the bias cell's start-up changes were merged (which of them caused each miss was not checked): `ripple_tie` read 21.9 ps at ss_cold and `no_clock_lock` read 1 at tt. Those regressions are not mended yet, so the table above stays that of commit 0586ff6.
 
 The drawn cells' own configuration (`signoff/vco_core.toml`) holds the VCO
 core, the bias cell, the detector half, the lock latch and the output
