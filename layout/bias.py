@@ -2,10 +2,9 @@
 # ==============================================================================
 # bias.py   Layout of the swing-regulated bias cell
 # ==============================================================================
-import os
 import sys
 
-from devices import TRACK, Band, Canvas, Row, mim, resistor_row
+from devices import Band, Canvas, Row, band_top, mim, resistor_row, write_gds
 
 # ==============================================================================
 # Device sizes
@@ -101,10 +100,6 @@ ROW_GAP = 0.8
 BAND_GAP = 1.5
 LANE_PITCH = 0.6
 ARRAY_GAP = 3.0
-
-
-def band_top(rail, tallest, slots):
-    return rail + 0.65 + slots * TRACK + tallest
 
 
 def fingers(name, count=None):
@@ -474,11 +469,7 @@ def bias(name="bias"):
 
 
 def main(argv):
-    out = argv[1] if len(argv) > 1 else "build/gds/bias.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    c = bias()
-    c.layout.write(out)
-    return 0
+    return write_gds(bias(), argv, "bias")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@
 Each cell's script (layout/CELL.py) places these by coordinates; nothing
 here routes or chooses a position.
 """
+import os
+
 import klayout.db as db
 
 # ==============================================================================
@@ -309,3 +311,23 @@ def mim(canvas, x, y, side, via_y):
     for i in range(count):
         c.square("via3", x + side / 2 - span / 2 + i * 0.6, via_y, 0.2)
     c.box("met4", x + side / 2 - span / 2 - 0.2, via_y - 0.25, x + side / 2 + span / 2 + 0.2, via_y + 0.25)
+
+
+# ==============================================================================
+# Bands and output
+# ==============================================================================
+def band_top(rail, tallest, slots):
+    """Diffusion top of a band whose tap rail sits at rail."""
+    return rail + 0.65 + slots * TRACK + tallest
+
+
+def row_width(gates, length):
+    return gates * (REGION + length) + REGION
+
+
+def write_gds(canvas, argv, name):
+    """Write the cell to argv[1], or to build/gds/NAME.gds."""
+    out = argv[1] if len(argv) > 1 else f"build/gds/{name}.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    canvas.layout.write(out)
+    return 0

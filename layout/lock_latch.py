@@ -2,10 +2,9 @@
 # ==============================================================================
 # lock_latch.py   Layout of the lock detector's sampling latches
 # ==============================================================================
-import os
 import sys
 
-from devices import REGION, TRACK, Band, Canvas, Row, mim, resistor_row
+from devices import Band, Canvas, Row, band_top, mim, resistor_row, row_width, write_gds
 
 # ==============================================================================
 # Device sizes
@@ -77,17 +76,9 @@ PAIR_GAP = 0.8
 COLUMN_GAP = 1.2
 
 
-def band_top(rail, tallest, slots):
-    return rail + 0.65 + slots * TRACK + tallest
-
-
 def fingers(name):
     width, length, count = MOS[name]
     return width / count, length, count
-
-
-def row_width(gates, length):
-    return gates * (REGION + length) + REGION
 
 
 def pair_sequence(source, drain_a, drain_b, gate_a, gate_b, count):
@@ -395,10 +386,7 @@ def shifts(c, tail, pair, channel, columns_x):
 
 
 def main(argv):
-    out = argv[1] if len(argv) > 1 else "build/gds/lock_latch.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    latch().layout.write(out)
-    return 0
+    return write_gds(latch(), argv, "lock_latch")
 
 
 if __name__ == "__main__":

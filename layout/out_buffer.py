@@ -2,10 +2,9 @@
 # ==============================================================================
 # out_buffer.py   Layout of the CML output buffer
 # ==============================================================================
-import os
 import sys
 
-from devices import TRACK, Band, Canvas, Row, resistor_row
+from devices import Band, Canvas, Row, band_top, resistor_row, write_gds
 
 # ==============================================================================
 # Device sizes
@@ -20,10 +19,6 @@ MOS = {
 RES = {
     "load": (1.41, 1.84),
 }
-
-
-def band_top(rail, tallest, slots):
-    return rail + 0.65 + slots * TRACK + tallest
 
 
 def fingers(name):
@@ -104,10 +99,7 @@ def buffer(name="out_buffer"):
 
 
 def main(argv):
-    out = argv[1] if len(argv) > 1 else "build/gds/out_buffer.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    buffer().layout.write(out)
-    return 0
+    return write_gds(buffer(), argv, "out_buffer")
 
 
 if __name__ == "__main__":

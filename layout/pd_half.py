@@ -2,10 +2,9 @@
 # ==============================================================================
 # pd_half.py   Layout of one half of the CML XOR detector
 # ==============================================================================
-import os
 import sys
 
-from devices import REGION, TRACK, Band, Canvas, Row, resistor_row
+from devices import Band, Canvas, Row, band_top, resistor_row, row_width, write_gds
 
 # ==============================================================================
 # Device sizes
@@ -36,17 +35,9 @@ GATES = ["a_p", "a_n", "b_p", "b_n"]
 LOADS = ["sum_p", "sum_n", "diff_p", "diff_n"]
 
 
-def band_top(rail, tallest, slots):
-    return rail + 0.65 + slots * TRACK + tallest
-
-
 def fingers(name):
     width, length, count = MOS[name]
     return width / count, length, count
-
-
-def row_width(gates, length):
-    return gates * (REGION + length) + REGION
 
 
 # ==============================================================================
@@ -177,10 +168,7 @@ def half(name="pd_half"):
 
 
 def main(argv):
-    out = argv[1] if len(argv) > 1 else "build/gds/pd_half.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    half().layout.write(out)
-    return 0
+    return write_gds(half(), argv, "pd_half")
 
 
 if __name__ == "__main__":

@@ -2,10 +2,9 @@
 # ==============================================================================
 # vco_core.py   Layout of the VCO core
 # ==============================================================================
-import os
 import sys
 
-from devices import REGION, TRACK, Band, Canvas, Row, mim, resistor_row
+from devices import REGION, Band, Canvas, Row, band_top, mim, resistor_row, row_width, write_gds
 
 # ==============================================================================
 # Device sizes
@@ -71,10 +70,6 @@ def finger_width(name):
     return width / count
 
 
-def band_top(rail, tallest, slots):
-    return rail + 0.65 + slots * TRACK + tallest
-
-
 TAIL_W = max(finger_width(name) for name in ("tail", "dtl", "stl", "ta", "ks", "bias"))
 PAIR_W = max(finger_width(name) for name in ("in", "fine", "cc", "drv", "st", "ca", "cg"))
 SWITCH_W = finger_width("sw1")
@@ -109,10 +104,6 @@ CAP_SPAN = sum(CAP[name] + 0.6 for name in CAP_ORDER) + 1.2 * (len(CAP_ORDER) - 
 CAP_SHIFT = max(1.0, 1.17 + CAP_SPAN / 2 - CAP["fix"] - CAP["c1"] - 1.5)
 TRUNK = CAP_SPAN / 2 + CAP_SHIFT + 0.61
 SLICE = max(SLICE, 2 * TRUNK + 3.2)
-
-
-def row_width(gates, length):
-    return gates * (REGION + length) + REGION
 
 
 # centre of the latch, from the left edge of a stage
@@ -725,11 +716,7 @@ def core(name="vco_core"):
 
 
 def main(argv):
-    out = argv[1] if len(argv) > 1 else "build/gds/vco_core.gds"
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    c, _, _ = core()
-    c.layout.write(out)
-    return 0
+    return write_gds(core()[0], argv, "vco_core")
 
 
 if __name__ == "__main__":
