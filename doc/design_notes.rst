@@ -666,3 +666,13 @@ rail-to-rail input at 55 % duty (shaper_duty bench, window from 60 ns after
 settled there. Read from 100 ns after ``en`` it is 0.47, 0.32 and 0.19 % at
 45, 50 and 55 % input duty (ss_cold, rail to rail), and the bench now reads
 it there.
+
+13. Misses of the Last CI Run
+=============================
+
+The CI run of commit 86f8af8 missed two locked rows that the run of commit
+0586ff6 met: ``ripple_tie`` read 21.9 ps at ss_cold (17.5 ps before) and
+``no_clock_lock`` read 1 at tt. Both appeared after the mismatch resizing
+and the bias cell's start-up changes were merged, and the ripple and
+no_input benches were not run on those changes before the CI run. The cause
+is not found and no attempt at a fix has been made yet.
