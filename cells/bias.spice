@@ -81,8 +81,8 @@ XRz    amp_out amp_cz vss   sky130_fd_pr__res_high_po w=0.69 l=20  $ zero near t
 * While nbias is below the kick's trip point, the kick charges the amplifier
 * output much faster than the amplifier can, so a start from vss does not
 * wait for the amplifier to slew. It trips below the operating nbias.
-XMkp   kn     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, kick on 8 ns after enable at ss_cold
-XMks   kn     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so the kick releases early
+XMkp   kn     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up
+XMks   kn     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ beats the pull-up near Vt
 XMkd   kn     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ kick off while disabled
 XMki   knb    kn     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ logic
 XMkj   knb    kn     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ logic

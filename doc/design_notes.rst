@@ -616,7 +616,9 @@ source-follower kick (73.5 ns at ss_cold) and a weaker kick device
 (50.2 ns). With this extraction in the loop, ready never rose at ss_cold
 at 1.14 GHz and came at 173 ns at tt at 1.14 GHz, although the loop locked
 in both runs (wake bench, scratch runs), so the loop benches keep the
-schematic, which carries the same sizes.
+schematic, which carries the same sizes. The kick's two sizes were later
+taken back to pull-up l=4 and sense device w=1, because they set two CI
+misses (section 13); the start-up pull-up and the power-down switch stay.
 
 12. Static Error under Mismatch
 ===============================
@@ -674,5 +676,30 @@ The CI run of commit 86f8af8 missed two locked rows that the run of commit
 0586ff6 met: ``ripple_tie`` read 21.9 ps at ss_cold (17.5 ps before) and
 ``no_clock_lock`` read 1 at tt. Both appeared after the mismatch resizing
 and the bias cell's start-up changes were merged, and the ripple and
-no_input benches were not run on those changes before the CI run. The cause
-is not found and no attempt at a fix has been made yet.
+no_input benches were not run on those changes before the CI run.
+
+Cause, from ripple at ss_cold and no_input at tt (``signoff sim``, one
+corner each) on the head of that run with one change taken back at a time:
+
+=====================================  =====================  ==============
+Variant                                ``ripple_tie`` ss_cold  no_clock_lock
+=====================================  =====================  ==============
+as in the failing run                  21.9 ps                1
+mismatch resizing taken back           21.3 ps                1
+bias start-up changes taken back       16.1 ps                0
+power-down switch back on amp_out      21.5 ps                0
+start-up pull-up back to w=0.42 l=2    19.6 ps                0
+kick pull-up l=4, sense device w=1     16.1 ps                0
+=====================================  =====================  ==============
+
+The kick's sizes of section 11.5 (pull-up l=2, sense device w=8) set both
+misses; they were chosen for the drawn bias cell, which the loop benches do
+not simulate. The kick is back at pull-up w=0.42 l=4 and sense device w=1
+l=1, in the schematic and the layout script (Magic and KLayout DRC, LVS and
+extraction of the drawn cells pass, ``signoff run signoff/vco_core.toml
+--only drc,lvs,pex``). With it, the bias bench reads start-up 31.3, 38.0
+and 30.9 ns, loop margin 60.2, 63.9 and 55.1 degrees at tt, ss_cold and
+ff_hot, and no_input meets its three rows at the three corners. Why a
+faster kick moves the ripple figure and lets the unclocked latch raise
+``lock_ind`` after a re-enable was not traced; the wake and ripple figures
+at every corner come from the next CI run.

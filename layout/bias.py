@@ -43,8 +43,8 @@ MOS = {
     "la":   (16.0,  1.0,  4),
     "lb":   (16.0,  1.0,  4),
     # amplifier kick
-    "kp":   (0.42,  2.0,  1),
-    "ks":   (8.0,   1.0,  4),
+    "kp":   (0.42,  4.0,  1),
+    "ks":   (1.0,   1.0,  1),
     "kd":   (0.42,  0.15, 1),
     "ki":   (0.42,  0.15, 1),
     "kj":   (0.84,  0.15, 1),
@@ -225,13 +225,11 @@ def logic_n_rows():
     assert fingers("po", 1) == (wf_pc, l_pc)
     wf_sd, l_sd = fingers("sd", 1)
     assert fingers("kd", 1) == fingers("ie", 1) == fingers("ki", 1) == (wf_sd, l_sd)
-    wf_ks, l_ks = fingers("ks", 4)
-    sense = ["vss", "nbias", "kn", "nbias", "vss", "nbias", "kn", "nbias", "vss"]
-    assert count_gates(sense, "nbias", "kn") == 4
+    wf_ks, l_ks = fingers("ks", 1)
     return [
         (l_s, wf_s, ["st", "ncore", "vss", "st", "pgate"]),
         (l_sd, wf_sd, ["st", "enb", "vss", "enb", "kn"]),
-        (l_ks, wf_ks, sense),
+        (l_ks, wf_ks, ["vss", "nbias", "kn"]),
         (l_sd, wf_sd, ["enb", "en", "vss", "kn", "knb"]),
         (l_pc, wf_pc, ["ncore", "enb", "vss", "enb", "amp_cz"]),
         (l_pn, wf_pn, ["nbias", "enb", "vss", "enb", "nbias"]),
