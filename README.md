@@ -45,55 +45,56 @@ The macro has the ports below.
 
 The table below is `build/signoff/fatrill/spec/table.md` of `signoff run
 signoff/fatrill.toml`, as run by `bash .ci/run` in a clean clone of commit
-0586ff6 on 2026-12-22. The VCO core is drawn and every bench simulates its
-extraction; the other blocks are simulated from their schematics, which is
-why signoff marks each row "on the schematic". Every locked row is met at
-tt, ss_cold and ff_hot except the model and the lock detector's logic rows,
-which are not built yet, and the stretch row for the static error under
-mismatch. That run's only failure was a row of `signoff/pending` for the
-step overshoot, which was met and has since been removed; the commits after
-0586ff6 change documents, the pending list and the layout script's code
-(the same geometry, checked by comparing the two GDS files with KLayout's layout diff). The whole CI run
-took about 40 minutes on 8 cores, of which the 28 wake runs on the extracted
-core take most; that is over the 30 minutes aimed at. Open items stand in
-`signoff/pending` with their reasons.
+26af92f on 2026-12-22 (23.7 minutes on 8 cores, exit 0). The VCO core, the
+detector halves and the output buffer are simulated from their merged
+extractions, the other blocks from their schematics; signoff marks each row
+"on the schematic" because some blocks of its bench are not drawn. Every
+locked row is met at tt, ss_cold and ff_hot, except the model and the lock
+detector's logic rows, which are not built yet, and the stretch row for the
+static error under mismatch. `signoff run signoff/fatrill.toml` ended
+SIGNOFF OPEN (every failure is a row of `signoff/pending`) and `signoff run
+signoff/vco_core.toml` ended SIGNOFF PASS in the same run. Open items stand
+in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Locks from enable at 1.2 GHz, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Locks from enable at 1.2 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Locks from enable at 1.14 and 1.26 GHz, with the corner's coarse code | at least 1 | 1 |  | tt fref=1140000000.0 | 1 | 1 | met on the schematic |
-| Ready after enable | at most 150 | 93.061 | ns | ss_cold | 83.041 | 93.061 | met on the schematic |
-| Phase error after ready, from its final value | at most 30 | 2.9676 | ps | ss_cold | 1.2033 | 2.9676 | met on the schematic |
-| Static phase error from quadrature, untrimmed | at least -15, at most 15 | 4.0149 | ps | ff_hot | -2.7038 | 4.0149 | met on the schematic |
-| Static phase error from quadrature at 1.14 and 1.26 GHz, untrimmed | at least -15, at most 15 | 5.9877 | ps | ff_hot fref=1260000000.0 | -4.1182 | 5.9877 | met on the schematic |
-| Output swing, peak-to-peak differential, 100 fF per side | at least 300 | 622.55 | mV | ss_cold | 622.55 | 775.63 | met on the schematic |
-| Supply power, locked | at most 18 | 12.713 | mW | tt | 12.713 | 12.713 | met on the schematic |
-| Output TIE against the input for 80 ns after ready, 30 mV 25 MHz supply ripple | at most 20 | 17.509 | ps | ss_cold | 10.826 | 17.509 | met on the schematic |
-| Supply current powered down, bench clock held | at most 5 | 3.0925 | uA | ff_hot | 3.0925 | 3.0925 | met on the schematic |
-| Output phase overshoot after an input phase step, locked | at most 25 | 22.291 | % | ss_cold | 15.081 | 22.291 | met on the schematic |
-| Reference start-up, after enable and after a supply ramp | at most 50 | 37.82 | ns | ss_cold | 31.38 | 37.82 | met on the schematic |
+| Ready after enable | at most 150 | 83.041 | ns | tt | 73.041 | 83.041 | met on the schematic |
+| Phase error after ready, from its final value | at most 30 | 1.7574 | ps | ss_cold | 0.16885 | 1.7574 | met on the schematic |
+| Static phase error from quadrature, untrimmed | at least -15, at most 15 | 4.7935 | ps | ff_hot | 1.7395 | 4.7935 | met on the schematic |
+| Static phase error from quadrature at 1.14 and 1.26 GHz, untrimmed | at least -15, at most 15 | 7.2412 | ps | ff_hot fref=1260000000.0 | -2.0036 | 7.2412 | met on the schematic |
+| Output swing, peak-to-peak differential, 100 fF per side | at least 300 | 581.96 | mV | ss_cold | 581.96 | 742.42 | met on the schematic |
+| Supply power, locked | at most 18 | 12.707 | mW | tt | 12.707 | 12.707 | met on the schematic |
+| Output TIE against the input for 80 ns after ready, 30 mV 25 MHz supply ripple | at most 20 | 16.087 | ps | ss_cold | 11.099 | 16.087 | met on the schematic |
+| Supply current powered down, bench clock held | at most 5 | 3.0928 | uA | ff_hot | 3.0928 | 3.0928 | met on the schematic |
+| Output phase overshoot after an input phase step, locked | at most 25 | 14.03 | % | ff_hot | 12.944 | 14.03 | met on the schematic |
+| Reference start-up, after enable and after a supply ramp | at most 50 | 37.96 | ns | ss_cold | 30.86 | 37.96 | met on the schematic |
 | Reference current after start-up, clear of the zero state | at least 5 | 16.557 | uA | ss_cold | 16.557 | 24.772 | met on the schematic |
-| Phase margin of the swing-control loop that sets the tail bias | at least 45 | 54.112 | deg | ff_hot | 54.112 | 63.337 | met on the schematic |
-| Phase margin of the shaper's duty loop | at least 45 | 64.523 | deg | ss_cold | 64.523 | 70.207 | met on the schematic |
-| Ready after enable, every mismatch sample | at most 150 | 93.061 | ns | tt sample 7 | 83.041 | 93.061 | met on the schematic |
-| Static phase error under mismatch, mean and three sigma, untrimmed | at least -15, at most 15 | 57.314 | ps | tt, 3sigma of 16 samples | -42.426 | 57.314 | missed on the schematic (stretch) |
+| Phase margin of the swing-control loop that sets the tail bias | at least 45 | 55.137 | deg | ff_hot | 55.137 | 63.915 | met on the schematic |
+| Phase margin of the shaper's duty loop | at least 45 | 52.844 | deg | ss_cold | 52.844 | 60.738 | met on the schematic |
+| Ready after enable, every mismatch sample | at most 150 | 113.04 | ns | tt sample 9 | 73.041 | 113.04 | met on the schematic |
+| Static phase error under mismatch, mean and three sigma, untrimmed | at least -15, at most 15 | 55.05 | ps | tt, 3sigma of 16 samples | -47.809 | 55.05 | missed on the schematic (stretch) |
 | Model wake-to-lock time against the transistors | at most 25 |  | % |  |  |  | not measured |
 | Lock detector bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Lock detector reset test, unknown outputs | at most 0 |  |  |  |  |  | not measured |
 | Lock detector routed, violations | at most 0 |  |  |  |  |  | not measured |
 | Lock detector setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Lock detector hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| lock_ind returns high 12 to 20 ns after one bad sample | at least 12, at most 20 | 17.431 | ns | ss_cold | 15.253 | 17.431 | met on the schematic |
+| lock_ind returns high 12 to 20 ns after one bad sample | at least 12, at most 20 | 17.404 | ns | ss_cold | 15.226 | 17.404 | met on the schematic |
 | No ready while the shaped input is stuck high and the VCO runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No ready while the shaped input is stuck low and the VCO runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Largest voltage across two terminals of an input-path device, powered down, rail-to-rail input | at most 1.98 | 1.9267 | V | ff_hot | 1.5275 | 1.9267 | met on the schematic |
 | Largest voltage across two terminals of an input-path device, through wake, rail-to-rail input | at most 1.98 | 1.9268 | V | ff_hot full=1 | 1.5276 | 1.9268 | met on the schematic |
-| Shaped duty error from 50 %, input duty 45 to 55 %, 0.6 V and rail-to-rail inputs | at most 0.5 | 0.44062 | % | ss_cold duty=50 full=1 | 0.10642 | 0.44062 | met on the schematic |
+| Lowest control common mode of the VCO from enable to the input step | at least 1 | 1.0809 | V | ss_cold | 1.0809 | 1.2919 | met on the schematic |
+| Shaped duty error from 50 %, input duty 45 to 55 %, 0.6 V and rail-to-rail inputs | at most 0.5 | 0.4764 | % | ss_cold duty=45 full=1 probe=0 | 0.012 | 0.4764 | met on the schematic |
 | lock_ind stays low while the VCO is stopped and the shaped input runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | One bad sample after ready clears ready | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-A later CI run, in a clean clone of commit 86f8af8 (25.6 minutes on 8 cores), failed two locked rows, after the mismatch resizing and the bias cell's start-up changes were merged (which of them caused each miss was not checked): `ripple_tie` read 21.9 ps at ss_cold and `no_clock_lock` read 1 at tt. Those regressions are not mended yet, so the table above stays that of commit 0586ff6.
+The CI run before it, of commit 86f8af8, missed `ripple_tie` (21.9 ps at
+ss_cold) and `no_clock_lock` (1 at tt); the bias kick's sizes set both, and
+were taken back (design notes, section 13).
 
 The drawn cells' own configuration (`signoff/vco_core.toml`) holds the VCO
 core, the bias cell, the detector half, the lock latch and the output
