@@ -681,16 +681,16 @@ no_input benches were not run on those changes before the CI run.
 Cause, from ripple at ss_cold and no_input at tt (``signoff sim``, one
 corner each) on the head of that run with one change taken back at a time:
 
-=====================================  =====================  ==============
-Variant                                ``ripple_tie`` ss_cold  no_clock_lock
-=====================================  =====================  ==============
-as in the failing run                  21.9 ps                1
-mismatch resizing taken back           21.3 ps                1
-bias start-up changes taken back       16.1 ps                0
-power-down switch back on amp_out      21.5 ps                0
-start-up pull-up back to w=0.42 l=2    19.6 ps                0
-kick pull-up l=4, sense device w=1     16.1 ps                0
-=====================================  =====================  ==============
+=====================================  ========================  ==============
+Variant                                ``ripple_tie`` ss_cold    no_clock_lock
+=====================================  ========================  ==============
+as in the failing run                  21.9 ps                   1
+mismatch resizing taken back           21.3 ps                   1
+bias start-up changes taken back       16.1 ps                   0
+power-down switch back on amp_out      21.5 ps                   0
+start-up pull-up back to w=0.42 l=2    19.6 ps                   0
+kick pull-up l=4, sense device w=1     16.1 ps                   0
+=====================================  ========================  ==============
 
 The kick's sizes of section 11.5 (pull-up l=2, sense device w=8) set both
 misses; they were chosen for the drawn bias cell, which the loop benches do
