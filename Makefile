@@ -103,3 +103,33 @@ pending:
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Datasheet
+# ==============================================================================
+# RUN holds one folder per configuration, as build/signoff does after make
+# signoff, and RUN_LABEL names that run in the tables (for example "the CI run
+# of commit abc1234"). The wake and detector curves come from the model
+# bench's run folder. No sign-off row runs vco_free, so the code plot takes
+# its own run, made by make datasheet-runs.
+RUN            ?= build/signoff
+RUN_LABEL      ?=
+MODEL_RUN      ?= $(RUN)/fatrill/spec/model/tt
+VCO_RUN        ?= build/datasheet_runs/vco_free
+DATASHEET_PLOT := $(PYTHON) doc/plot_datasheet.py
+
+.PHONY: datasheet datasheet-tables datasheet-plots datasheet-runs
+
+datasheet: datasheet-tables datasheet-plots
+
+datasheet-tables:
+	@test -n "$(RUN_LABEL)" || { echo "datasheet: give RUN_LABEL, the run in words" >&2; exit 1; }
+	$(PYTHON) doc/datasheet_tables.py --run $(RUN) --label "$(RUN_LABEL)"
+
+datasheet-plots:
+	$(DATASHEET_PLOT) wake $(MODEL_RUN) doc/datasheet_wake.png --model
+	$(DATASHEET_PLOT) detector $(MODEL_RUN) doc/datasheet_detector.png
+	$(DATASHEET_PLOT) vco $(VCO_RUN) doc/datasheet_vco.png
+
+datasheet-runs: rtl extracted
+	$(SIGNOFF) sim signoff/fatrill.toml vco_free --corner tt,ss_cold,ff_hot -j 2 --out $(VCO_RUN)

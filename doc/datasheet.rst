@@ -1,0 +1,413 @@
+.. =============================================================================
+.. datasheet.rst   Fatrill clock-cleanup PLL macro datasheet
+.. =============================================================================
+
+====================================================
+Fatrill 1.2 GHz Clock-Cleanup PLL, SKY130 Hard Macro
+====================================================
+
+1. Description
+==============
+
+Fatrill squares up a 1.2 GHz clock that arrives over a long, noisy line and
+hands a clean differential CML clock to a delay-line DPWM. The loop is fully
+differential, so supply bounce reaches the output as common mode. A pulse
+shaper turns the single-ended input into the VCO's own swing and source
+impedance, a symmetric CML XOR phase detector in two halves drives a
+lead-lag filter and a single-stage error amplifier, and an edge-combining
+ring VCO closes the loop in quadrature. The ring runs at 400 MHz, and three
+steering pairs combine its edges so that the output period is two stage
+delays. A CML lock latch with a hold-off and a SystemVerilog lock detector
+on a 100 MHz bench clock raise ``ready`` once the loop holds lock. The macro
+powers down between bursts and wakes within 150 ns.
+
+The loop follows Razavi and Sung, "A 6GHz 60mW BiCMOS Phase-Locked Loop
+with 2V Supply" (ISSCC, paper TA 6.4), rebuilt on nfet_01v8 and pfet_01v8
+with res_high_po loads and cap_mim_m3_1 capacitors.
+
+The main features are listed below.
+
+* 1.14 to 1.26 GHz input, 0.6 V peak-to-peak up to rail to rail, AC-coupled
+  inside, 45 to 55 % duty.
+* Ready within 150 ns of enable at every sign-off corner (83.0 ns worst).
+* Static phase error within 15 ps of quadrature, untrimmed (7.2 ps worst).
+* Output TIE under 20 ps peak-to-peak with 30 mV of 25 MHz supply ripple
+  (16.1 ps worst).
+* 12.7 mW locked at the typical corner, 3.1 uA powered down at the fast
+  corner, hot.
+* Every CML current set by a swing-regulated bias, so swings and loop gain
+  follow the poly resistors rather than the MOS corner.
+* Four coarse VCO ranges chosen once per part.
+
+The figures above are the worst of the CI run of commit 26af92f over its
+three corners (section 5).
+
+2. Block Diagram
+================
+
+Every analog block is one SPICE subcircuit under ``cells/``, and
+``cells/fatrill.spice`` connects them as drawn below. ``en`` gates the bias
+cell and every tail.
+
+::
+
+            +---------+ ref  +--------+ pd  +-----------+ vc  +----------+ vco  +------------+
+ clk_in --->| shaper  |--+-->| xor_pd |---->| error_amp |---->| vco_core |--+-->| out_buffer |---> out_p, out_n
+            +---------+  |   +--------+     +-----------+     +----------+  |   +------------+
+                         |        ^ vco                                     |
+                         |        +-----------------------------------------+
+                         |   +------------+ q, f +------------+ lock_ind +---------+
+                         +-->| lock_latch |----->| level_conv |--------->| lockdet |---> ready
+                             +------------+      +------------+          +---------+
+                                   ^ vco                                      ^ clk_bench
+  bias: constant-gm core with start-up, and a replica loop that sets every CML swing to vdd/3
+
+The blocks and their functions are listed below.
+
+==========  ===================================================================
+Block       Function
+==========  ===================================================================
+bias        Constant-gm core with start-up, and a replica loop that sets
+            ``nbias`` so that a ring load drops a third of vdd
+shaper      MIM coupling onto a divider bias, two limiters, a duty loop that
+            holds 50 % within 0.5 %, and a copy of the VCO's output slice
+xor_pd      Two CML XOR halves with the inputs interchanged, lead-lag filter
+            (R1 82 kohm, R2 1.2 kohm, C1 8.3 pF)
+error_amp   Single-stage differential amplifier with poly loads
+vco_core    Three CML ring stages, drivers, three steering pairs and two
+            common-gate devices, coarse MIM segments and a start kick
+out_buffer  CML output buffer, with a biased dummy on the shaped side
+lock_latch  Two CML flip-flops sampling the shaped input on both VCO edges
+level_conv  CML to CMOS conversion and a 12 to 20 ns hold-off
+lockdet     Two-stage synchroniser and run counter on ``clk_bench``
+==========  ===================================================================
+
+3. Pin Description
+==================
+
+The macro has the pins below.
+
+=========  =========  ==========================================================
+Pin        Direction  Description
+=========  =========  ==========================================================
+vdd        supply     1.62 to 1.98 V
+vss        supply     ground
+clk_in     input      single-ended clock, AC-coupled inside
+en         input      CMOS, high runs the loop, low powers it down and clears
+                      ``ready``
+coarse1    input      CMOS, VCO range code, most significant bit (code is
+                      2 coarse1 + coarse0)
+coarse0    input      CMOS, VCO range code, least significant bit
+clk_bench  input      100 MHz CMOS clock of the lock detector
+out_p      output     CML clock, positive side
+out_n      output     CML clock, negative side
+ready      output     CMOS, high once the loop holds lock
+=========  =========  ==========================================================
+
+4. Operating Conditions
+=======================
+
+The macro is specified over the conditions below.
+
+==========================  =======  =======  ==============  ====
+Parameter                   Min      Typ      Max             Unit
+==========================  =======  =======  ==============  ====
+Supply voltage, vdd         1.62     1.80     1.98            V
+Temperature                 -40      27       85              C
+Input frequency             1.14     1.2      1.26            GHz
+Input swing, peak-to-peak   0.6               rail to rail    V
+Input edges                          150                      ps
+Input source impedance               200                      ohm
+Input duty                  45       50       55              %
+Output load, each side               100                      fF
+Bench clock                          100                      MHz
+==========================  =======  =======  ==============  ====
+
+5. Electrical Characteristics
+=============================
+
+Every row is judged by ``signoff`` at the three sign-off corners below,
+each with the coarse code that section 7 prescribes for its process. The
+loop benches drive ``clk_in`` from a 200 ohm source with 150 ps edges, load
+``out_p`` and ``out_n`` with 100 fF each, and raise ``en`` at 20 ns. Every
+block is biased by the macro's own ``bias`` cell. Phase error is measured at
+the detector's inputs and averaged over each ring cycle, and the static
+figure is the worse of the rising-edge and falling-edge errors over the
+40 ns before a 50 ps input step.
+
+=======  =======  ==========  ===========  ========  ====
+Corner   Process  Supply (V)  Temp. (C)    Passives  Code
+=======  =======  ==========  ===========  ========  ====
+tt       tt       1.80        27           nominal   1
+ss_cold  ss       1.62        -40          high      3
+ff_hot   ff       1.98        85           low       0
+=======  =======  ==========  ===========  ========  ====
+
+.. include:: datasheet_characteristics.rst
+
+6. Power-Down
+=============
+
+While ``en`` is low every tail gate is pulled to vss, the reference and its
+start-up are cut, the filter nodes and the outputs rest at vdd, the lock
+latch is held in its reset state, ``lock_ind`` is held low and the lock
+detector is reset asynchronously, so ``ready`` is low even with
+``clk_bench`` held. The input's bias dividers stay on, so that a running
+``clk_in`` keeps the coupled node inside the rails. Because the filter holds
+no differential charge, the VCO wakes at the centre of its fine range.
+
+The power-down figures of the CI run of commit 26af92f are listed below.
+
+==================================================  ======  ====  =======
+Parameter                                           Worst   Unit  Corner
+==================================================  ======  ====  =======
+Supply current, ``en`` low, ``clk_bench`` held,     3.09    uA    ff_hot
+``clk_in`` running rail to rail
+Largest voltage across two terminals of an input-   1.927   V     ff_hot
+path device, rail-to-rail input
+==================================================  ======  ====  =======
+
+The lock detector runs as RTL in the loop benches, so its leakage is not in
+the supply current above. It will be added from the routed netlist once the
+lock detector's flow gives it (section 12).
+
+7. Coarse Code
+==============
+
+The coarse code (``coarse1``, ``coarse0``) selects one of four MIM loads on
+every ring output, decoded as a thermometer of three unequal segments. A
+higher code gives a higher frequency. The code is chosen once per part, from
+its free-running frequency at 27 C, as the code whose centre lies nearest
+1.2 GHz.
+
+The free-running frequency at the centre of the fine control is given below
+for each code at each sign-off corner, with the corner's own code marked by
+an asterisk. The figures come from ``signoff sim signoff/fatrill.toml
+vco_free --corner tt,ss_cold,ff_hot -j 1`` at commit 8c8ca80, with the VCO
+core, the detector halves and the output buffer extracted and the bias cell,
+amplifier and lock latch from their schematics.
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          ss_cold     ff_hot
+=====================================  ==========  ==========  ==========
+Code 0 (GHz)                           0.9800      0.8223      1.1982 *
+Code 1 (GHz)                           1.2017 *    1.0183      1.4531
+Code 2 (GHz)                           1.3002      1.1103      1.5616
+Code 3 (GHz)                           1.4013      1.2047 *    1.6695
+Fine range at own code, low (GHz)      0.7366      0.8201      0.7544
+Fine range at own code, high (GHz)     1.9276      1.8525      1.8340
+Tuning gain Kvco (MHz/V)               529.9       568.7       487.9
+VCO control pole (MHz)                 1341        1387        1294
+Start after ``en``, 90 % swing (ns)    22.4        28.2        17.9
+=====================================  ==========  ==========  ==========
+
+Each sign-off corner's own code centres 1.2 GHz within 0.4 %. The step from
+code 0 to code 1 is 21.3 to 23.8 %, and the later steps are 6.9 to 9.0 %.
+A part that falls between codes 0 and 1 starts further from the input than
+the loop's lock-in range (section 9).
+
+8. Timing of Ready
+==================
+
+``ready`` rises once the loop holds lock. After ``en`` rises, the reference,
+the replica loop and the VCO start, the loop acquires, and the lock latch
+samples the shaped input on both VCO edges. A locked loop reads 1 on the
+rising edge and 0 on the falling edge, and any other sample is bad. The
+hold-off in ``level_conv`` starts at the first good sample and raises
+``lock_ind`` after 12 to 20 ns with no bad sample, so a ring that has not
+started, or a latch that is not clocked, never raises it. The lock detector
+synchronises ``lock_ind`` through two flip-flops on ``clk_bench`` and raises
+``ready`` on the third consecutive high sample. One low synchronised sample
+clears ``ready``, and the hold-off keeps ``lock_ind`` low for longer than
+one bench-clock period after any bad sample, so every slip after ``ready``
+is seen.
+
+The stages from ``en`` to ``ready``, and the clearing on a slip, are listed
+below. The rows marked RTL are counts of bench-clock periods in
+``rtl/lockdet.sv`` at 100 MHz.
+
+===========================================  ===============  ===============================
+Stage                                        Figure           Source
+===========================================  ===============  ===============================
+Reference start-up, to 90 % of tail current  30.9 to 38.0 ns  ``bias`` row, CI run of 26af92f
+VCO start, to 90 % of its swing              17.9 to 28.2 ns  ``vco_free``, section 7
+Phase within 30 ps of its final value        27.2 ns at tt    ``wake`` at tt (see below)
+Hold-off after the last bad sample           15.2 to 17.4 ns  ``holdoff_window`` row, CI run
+Synchroniser, two flip-flops                 10 to 20 ns      RTL
+Three consecutive high samples               30 ns            RTL
+``ready`` after ``en``, sign-off corners     73.0 to 83.0 ns  ``ready_time`` row, CI run
+``ready`` after ``en``, 16 mismatch samples  113.0 ns worst   ``ready_mismatch`` row, CI run
+``ready`` cleared after ``lock_ind`` falls    20 to 30 ns      RTL, 21.8 ns in ``holdoff``
+``ready`` cleared by one bad sample          1 (met)          ``slip_clears_ready`` row
+``ready`` cleared by ``en`` low              at once          RTL, asynchronous reset
+===========================================  ===============  ===============================
+
+The lock time at tt comes from ``signoff sim signoff/fatrill.toml wake
+--corner tt --samples 0 --at fref=1.2e9 --at full=0`` at commit 8c8ca80,
+which gave ``lock_ns`` 27.2 and ``ready_ns`` 83.0 (the same as the CI run).
+The start-up figures are the least and worst of their three corners. The
+wake budget allows 20 ns for the start, 40 ns for acquisition and 70 to
+80 ns from the last bad sample to ``ready``.
+
+The ``holdoff`` bench drives the lock latch with a locked input, then with
+one bad sample. ``signoff sim signoff/fatrill.toml holdoff --corner
+tt,ss_cold,ff_hot -j 1`` at commit 8c8ca80 (bias cell, lock latch and level
+converter from their schematics) gave a hold-off of 15.2, 17.4 and 15.7 ns
+at tt, ss_cold and ff_hot. At each corner ``ready`` fell 21.8 ns after the
+bad sample and rose again 40 ns later.
+
+9. Corner Crossings
+===================
+
+The crossings combine process, supply, temperature and passive skews that
+the operating conditions allow but sign-off does not run. Each part carries
+the coarse code that the free-running rule of section 7 gives it. They are
+run by ``make crossings`` outside CI, and their analysis is in the Fatrill
+Corner Crossings document (``doc/crossings.rst``). The crossings are
+defined below.
+
+==============  ==================  ==========  =========  ==============  ====
+Crossing        Process             Supply (V)  Temp. (C)  Passives        Code
+==============  ==================  ==========  =========  ==============  ====
+slow_hot        ss                  1.62        85         high            3
+fast_cold       ff                  1.98        -40        low             0
+fast_hot_low    ff                  1.62        85         low             0
+passives_high   tt                  1.80        27         high            3
+passives_low    tt                  1.80        27         low             0
+typical_cold    tt                  1.80        -40        nominal         1
+typical_hot     tt                  1.80        85         nominal         1
+between_codes   0.443 toward ff     1.80        27         0.443 toward    0
+                                                           low
+==============  ==================  ==========  =========  ==============  ====
+
+The results below come from ``make crossings`` at commit 17af6fa on the
+schematic with the 0.6 V input, and the hold-off from the ``holdoff`` bench
+at commit b6f56af (Fatrill Corner Crossings, section 4). Ready, static error
+and overshoot are the worst over the input frequencies at which the part
+locked, and "(out)" marks a figure outside its limit.
+
+==============  ========================  ==========  ===========  ==========  ===========
+Crossing        Locks at 1.14, 1.2,       Ready (ns)  Static (ps)  Overshoot   Hold-off
+                1.26 GHz                                           (%)         (ns)
+==============  ========================  ==========  ===========  ==========  ===========
+slow_hot        yes, no, no               93.0        2.9          8.7         20.5 (out)
+fast_cold       yes, yes, yes             83.0        -2.3         27.9 (out)  11.2 (out)
+fast_hot_low    yes, yes, yes             143.0       7.1          17.0        15.0
+passives_high   yes, yes, yes             103.0       3.7          23.4        18.6
+passives_low    yes, yes, yes             93.0        -3.0         18.0        12.3
+typical_cold    yes, yes, yes             93.0        -2.9         27.2 (out)  13.3
+typical_hot     yes, yes, yes             123.0       5.7          15.0        17.8
+between_codes   yes, yes, no              113.0       6.5          20.7        14.2
+==============  ========================  ==========  ===========  ==========  ===========
+
+Four cases fail. The slow and hot part runs 5.1 % slow at 27 C, where its
+code is chosen, and 4.7 % slower at 85 C, so its start error exceeds its
+55 MHz lock-in. The part between codes starts 192 MHz off at 1.26 GHz
+against 81 MHz of lock-in. At -40 C every gain rises and the crossover
+reaches 115 to 130 MHz, which lifts the step overshoot above 25 %. The
+hold-off drifts with temperature on top of its process spread. A rerun of
+the wake call on the drawn core at commit 5928db4, with the drawn lock
+latch that the loop benches no longer use, gave the same two lock failures
+(Fatrill Corner Crossings, section 7). The crossings have not been rerun
+since the mismatch resizing and the bias changes. Every case stands open in
+section 15.
+
+10. Mismatch
+============
+
+Sixteen fixed-seed mismatch samples of the wake bench run at tt in every CI
+run. The figures of the CI run of commit 26af92f are below.
+
+=============================================  ============  ================
+Figure                                         Limit         Worst
+=============================================  ============  ================
+``ready`` after ``en``, every sample           max 150 ns    113.0 ns (met)
+Static error, mean plus three sigma (stretch)  -15 to 15 ps  55.1 ps (missed)
+=============================================  ============  ================
+
+The stretch row gates nothing and is missed. Runs with the mismatch left on
+in one group of devices at a time (Fatrill Loop Figures, section 3) place
+the spread in the detector halves (sigma near 9 ps on the mean of both
+edges) and in the output duty of the VCO's ring and drivers (sigma 1.8 %).
+The shaper's duty-sense pair and the VCO's output loads have been enlarged,
+and the detector halves and the ring are not yet resized.
+
+11. Model Agreement
+===================
+
+A real-number SystemVerilog model of the loop, run in Verilator, takes the
+VCO gain, the detector curve, the filter, the amplifier and the start time
+from block simulations at the same corner, and its wake-to-lock time is held
+within 25 % of the transistor wake (row ``model_agreement``). The model bench
+is not built yet, so this row is not measured and the model's curves are not
+shown. When it runs, its folder holds the transistor and model wakes and the
+detector curve, from which ``make datasheet-plots`` draws figures 1 and 2.
+
+12. Lock Detector Logic
+=======================
+
+The lock detector is ``rtl/lockdet.sv``, synthesised to sky130_fd_sc_hd
+cells. Its settings are listed below.
+
+=====================  =========================================================
+Item                   Setting
+=====================  =========================================================
+Clock                  ``clk_bench``, 100 MHz
+Synchroniser           two flip-flops on ``lock_ind``
+``HIGH_COUNT``         3 consecutive high synchronised samples raise ``ready``
+Clearing               one low synchronised sample clears ``ready``
+Reset                  asynchronous, by ``en`` low, because ``clk_bench`` may be
+                       held while powered down
+=====================  =========================================================
+
+The self-checking bench, the reset test in Icarus and the OpenROAD flow are
+not built yet, so the logic rows of section 5 (failed checks, unknown
+outputs, route violations, setup slack at the slow corner and hold slack at
+the fast corner, each with a 5 % derate) are not measured, and neither is
+the leakage of the routed netlist. In the loop benches the detector runs as
+its RTL under ngspice's d_cosim with Icarus.
+
+13. Jitter
+==========
+
+Jitter is not characterised. ngspice has no periodic noise analysis and its
+devices make no noise in a transient run, so the output jitter could only be
+estimated from a ``.noise`` run, and no such run has been made. The one
+timing-error figure of the macro is the TIE under supply ripple of section 5
+(16.1 ps peak-to-peak worst, at ss_cold).
+
+14. Typical Curves
+==================
+
+Each figure below names the run that made it. The PNG files are drawn by
+``doc/plot_datasheet.py``.
+
+.. figure:: datasheet_wake.png
+
+   Figure 1. Wake from ``en`` at tt, 1.2 GHz, 0.6 V input, with the 50 ps
+   input step near 220 ns: phase error at the detector's inputs, averaged
+   over each ring cycle (rising edges), and ``ready``. Run: ``signoff sim
+   signoff/fatrill.toml wake --corner tt --samples 0 --at fref=1.2e9 --at
+   full=0`` at commit 8c8ca80, drawn by ``plot_datasheet.py wake FOLDER
+   doc/datasheet_wake.png --no-control``. The wake bench writes no control
+   voltage, so that panel and the model's curves wait for the model bench.
+
+The detector curve (figure 2) is drawn from the model bench's
+``pd_curve.csv`` and is not shown yet.
+
+.. figure:: datasheet_vco.png
+
+   Figure 3. Free-running frequency of each coarse code at the three
+   sign-off corners, with the fine range at each corner's own code. Run:
+   ``signoff sim signoff/fatrill.toml vco_free --corner tt,ss_cold,ff_hot``
+   at commit 8c8ca80 (section 7).
+
+.. figure:: vco_core_layout.png
+
+   Figure 4. The drawn VCO core, from ``make plot`` (KLayout, drawn by
+   ``layout/vco_core.py``).
+
+15. Open Items
+==============
+
+.. include:: datasheet_open.rst
