@@ -156,16 +156,15 @@ detector is reset asynchronously, so ``ready`` is low even with
 ``clk_in`` keeps the coupled node inside the rails. Because the filter holds
 no differential charge, the VCO wakes at the centre of its fine range.
 
-The power-down figures of the CI run of commit 26af92f are listed below.
+The power-down figures of the CI run of commit 26af92f are listed below,
+with ``clk_bench`` held and ``clk_in`` running rail to rail.
 
-==================================================  ======  ====  =======
-Parameter                                           Worst   Unit  Corner
-==================================================  ======  ====  =======
-Supply current, ``en`` low, ``clk_bench`` held,     3.09    uA    ff_hot
-``clk_in`` running rail to rail
-Largest voltage across two terminals of an input-   1.927   V     ff_hot
-path device, rail-to-rail input
-==================================================  ======  ====  =======
+========================================================  =====  ====  ======
+Parameter                                                 Worst  Unit  Corner
+========================================================  =====  ====  ======
+Supply current, ``en`` low                                3.09   uA    ff_hot
+Largest voltage across two terminals of an input device   1.927  V     ff_hot
+========================================================  =====  ====  ======
 
 The lock detector runs as RTL in the loop benches, so its leakage is not in
 the supply current above. It will be added from the routed netlist once the
@@ -338,16 +337,17 @@ and the detector halves and the ring are not yet resized.
 A real-number SystemVerilog model of the loop, run in Verilator, takes the
 VCO gain, the detector curve, the filter, the amplifier and the start time
 from block simulations at the same corner, and its wake-to-lock time is held
-within 25 % of the transistor wake (row ``model_agreement``). The model bench
-is not built yet, so this row is not measured and the model's curves are not
-shown. When it runs, its folder holds the transistor and model wakes and the
-detector curve, from which ``make datasheet-plots`` draws figures 1 and 2.
+within 25 % of the transistor wake (row ``model_agreement`` of section 5).
+In the run named there the row is not measured, because the model bench is
+not built yet, and the model's curves are not shown. When it runs, its
+folder holds the transistor and model wakes and the detector curve, from
+which ``make datasheet-plots`` draws figures 1 and 2.
 
 12. Lock Detector Logic
 =======================
 
-The lock detector is ``rtl/lockdet.sv``, synthesised to sky130_fd_sc_hd
-cells. Its settings are listed below.
+The lock detector is ``rtl/lockdet.sv``, written for synthesis to
+sky130_fd_sc_hd cells. Its settings are listed below.
 
 =====================  =========================================================
 Item                   Setting
@@ -360,12 +360,13 @@ Reset                  asynchronous, by ``en`` low, because ``clk_bench`` may be
                        held while powered down
 =====================  =========================================================
 
-The self-checking bench, the reset test in Icarus and the OpenROAD flow are
-not built yet, so the logic rows of section 5 (failed checks, unknown
-outputs, route violations, setup slack at the slow corner and hold slack at
-the fast corner, each with a 5 % derate) are not measured, and neither is
-the leakage of the routed netlist. In the loop benches the detector runs as
-its RTL under ngspice's d_cosim with Icarus.
+The logic rows of section 5 hold the figures of its self-checking bench
+(failed checks), its reset test in Icarus (unknown outputs) and its OpenROAD
+flow (route violations, setup slack at the slow corner and hold slack at the
+fast corner, each with a 5 % derate). In the run named there they are not
+measured, because the bench, the reset test and the flow are not built yet,
+and the leakage of the routed netlist is not known either. In the loop
+benches the detector runs as its RTL under ngspice's d_cosim with Icarus.
 
 13. Jitter
 ==========
@@ -388,8 +389,9 @@ Each figure below names the run that made it. The PNG files are drawn by
    input step near 220 ns: phase error at the detector's inputs, averaged
    over each ring cycle (rising edges), and ``ready``. Run: ``signoff sim
    signoff/fatrill.toml wake --corner tt --samples 0 --at fref=1.2e9 --at
-   full=0`` at commit 8c8ca80, drawn by ``plot_datasheet.py wake FOLDER
-   doc/datasheet_wake.png --no-control``. The wake bench writes no control
+   full=0 --out build/datasheet_runs/wake_tt`` at commit 8c8ca80, drawn by
+   ``plot_datasheet.py wake`` from that run's point folder with
+   ``--no-control``. The wake bench writes no control
    voltage, so that panel and the model's curves wait for the model bench.
 
 The detector curve (figure 2) is drawn from the model bench's
