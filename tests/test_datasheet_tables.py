@@ -190,3 +190,27 @@ def test_project_configuration_reads_the_ci_table(tmp_path):
     data = tables.Datasheet(run, configs=("signoff/fatrill.toml",), root=ROOT)
     assert data.row("fatrill:spec:ready_time")["worst"] == "83.041"
     assert data.row("fatrill:spec:bias_startup")["netlist"] == "schematic"
+
+
+def test_command_writes_both_files_or_none(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "doc"
+    out.mkdir()
+    arguments = ["datasheet_tables.py", "--label", "a test run", "--out-dir", str(out)]
+    assert tables.main(arguments + ["--run", str(tmp_path / "none")]) == 1
+    assert list(out.iterdir()) == []
+    run = run_folder(tmp_path, open(os.path.join(CASES, "datasheet_table_26af92f.md")).read(), "fatrill")
+    assert tables.main(arguments + ["--run", run]) == 1
+    assert list(out.iterdir()) == []
+    spec = tmp_path / "run" / "vco_core" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+        "|---|---|---|---|---|---|---|---|\n"
+        "| Spread of consecutive output periods over a ring cycle, extracted | at most 5 | 3.97 | ps"
+        " | ss_cold | 3.03 | 3.97 | met |\n")
+    assert tables.main(arguments + ["--run", run]) == 0
+    text = (out / "datasheet_characteristics.rst").read_text()
+    assert "from a test run." in text
+    assert "Wiring capacitance of the six ring outputs" in text and "not measured" in text
+    assert (out / "datasheet_open.rst").read_text().count("* - ``") == len(tables.read_pending(os.path.join(ROOT, "signoff/pending")))
