@@ -2,12 +2,13 @@ Fatrill power-down bench, analog blocks only
 * ==============================================================================
 * sleep.sp   Supply current with en low and the bench clock held
 * ==============================================================================
-* The lock detector runs here as RTL, so its leakage is not in idle_ua. It
-* is added from the routed netlist once the detector has been through the
-* flow.
+* The lock detector runs here as RTL, which draws nothing from vdd. Ilogic
+* draws the routed netlist's leakage at the fast hot Liberty file, written by
+* the flow script, so that idle_ua holds it.
 .include cells/xor_pd.spice
 .include rtl/lockdet_cosim.spice
 .include cells/fatrill.spice
+.include flow/lockdet_leakage.spice
 
 .param fref   = 1.2e9
 .param period = {1/fref}
@@ -20,6 +21,7 @@ Ven    en      0  0
 Vc1    coarse1 0  {bit1*vdd}
 Vc0    coarse0 0  {bit0*vdd}
 Vbench clk_bench 0 0
+Ilogic vdd     0  {lockdet_leakage_ua*1u}
 
 * input clock keeps running, rail to rail
 Vsrc   src     0  pulse(0 {vdd} 1n {tedge} {tedge} {period/2-tedge} {period})
@@ -35,6 +37,7 @@ Cloadn out_n   0  100f
 .save v(xdut.xshaper.vbi) v(xdut.xshaper.src1) v(xdut.xshaper.lim1_p)
 .save v(xdut.xshaper.lim1_n) v(xdut.xshaper.trim)
 .tran 10p 200n 0 50p
+.csparam logic_leakage_ua = {lockdet_leakage_ua}
 
 .control
 run
@@ -42,6 +45,7 @@ let idd = -i(Vdd)
 meas tran iavg avg idd from=100n to=200n
 let idle = iavg*1e6
 echo "idle_ua = $&idle"
+echo "logic_leakage_ua = $&logic_leakage_ua"
 
 * input path stress, largest voltage between two terminals of its devices
 let sv = abs(v(clk_in)-v(xdut.xshaper.in_a))

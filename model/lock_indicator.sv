@@ -26,8 +26,9 @@ module lock_indicator (
     assign bad  = sample && !good;
 
     // Hold-off
-    // It starts at the first good sample, so a latch that is never clocked
-    // never raises lock_ind.
+    // It is timed from the first good sample, so a latch that is never
+    // clocked never raises lock_ind, and lock_ind rises on the first step
+    // that ends a whole hold-off after that sample.
     always @(posedge clk or negedge en) begin
         if (!en) begin
             running   <= 1'b0;
@@ -37,10 +38,12 @@ module lock_indicator (
             running   <= 1'b0;
             refill_ns <= 0.0;
             lock_ind  <= 1'b0;
-        end else if (running || good) begin
-            running   <= 1'b1;
+        end else if (running) begin
             refill_ns <= refill_ns + step_ns;
             lock_ind  <= refill_ns + step_ns >= holdoff_ns;
+        end else if (good) begin
+            running   <= 1'b1;
+            refill_ns <= 0.0;
         end
     end
 
