@@ -103,3 +103,23 @@ pending:
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Lock detector
+# ==============================================================================
+# The flow runs in build/lockdet_flow on NUM_CORES cores (2 unless set).
+# lockdet-leakage remakes flow/lockdet_leakage.spice, which the sleep bench
+# includes, from a fresh routed netlist.
+.PHONY: lockdet-bench lockdet-reset lockdet-flow lockdet-leakage
+
+lockdet-bench:
+	benches/lockdet/run.sh bench
+
+lockdet-reset:
+	benches/lockdet/run.sh reset
+
+lockdet-flow:
+	flow/lockdet.sh
+
+lockdet-leakage:
+	flow/lockdet.sh --write-leakage

@@ -139,7 +139,7 @@ def figures(args):
     liberty = liberty_of(text)
     leakage_ua = leakage_watts(text) / liberty_volts(liberty) * 1e6
     lines.append(f"# leakage at {Path(liberty).name}")
-    lines.append(f"leakage_ua = {leakage_ua:.4f}")
+    lines.append(f"leakage_ua = {leakage_ua:.5f}")
     return lines, leakage_ua, liberty
 
 

@@ -238,7 +238,7 @@ module lockdet_tb;
 
     task automatic end_case(input string name);
         failures += case_failures;
-        $display("case %-28s checks = %6d  slips_after_ready = %4d  ready_rises = %4d  failures = %0d",
+        $display("case %-28s checks %6d  slips after ready %4d  ready rises %4d  failed %0d",
                  name, case_checks, slips_after_ready, ready_rises, case_failures);
     endtask
 
@@ -297,7 +297,7 @@ module lockdet_tb;
             check(first_ready <= ((holdoff_ns > 2 * BENCH_NS) ? holdoff_ns + BENCH_NS : 3 * BENCH_NS)
                                  + (HIGH_COUNT + 1) * BENCH_NS + SLACK_NS,
                   "ready rose late");
-            $display("  holdoff_ns = %0.1f  lock_ind_ns = %0.3f  ready_ns = %0.3f",
+            $display("  hold-off %0.1f ns: lock_ind %0.3f ns and ready %0.3f ns after en",
                      holdoff_ns, lock_rise - en_rise, first_ready);
             power_down;
             $sformat(name, "lock holdoff=%0.0f", holdoff_ns);
@@ -331,12 +331,12 @@ module lockdet_tb;
                 #(2000.0);
                 if (ready_rises > rises_before) top_beat = beat;
                 if (beat == 83 || beat == 96 || beat == 100 || beat == 117)
-                    $display("  beat %0d MHz: slips_after_ready = %0d  ready_rises = %0d  failures = %0d",
+                    $display("  beat %0d MHz: slips after ready %0d  ready rises %0d  failed %0d",
                              beat, slips_after_ready - slips_before, ready_rises - rises_before,
                              case_failures - failures_before);
                 power_down;
             end
-            $display("  highest beat with ready = %0d MHz", top_beat);
+            $display("  highest beat with ready: %0d MHz", top_beat);
             $sformat(name, "beats_0_to_150MHz holdoff=%0.0f", holdoff_ns);
             end_case(name);
         end

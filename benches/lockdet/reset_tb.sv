@@ -39,7 +39,7 @@ module reset_tb;
             if ($isunknown(ready)) found++;
         end
         unknown += found;
-        $display("phase %-34s looks = %3d  unknown = %0d", phase, count, found);
+        $display("phase %-34s looks %3d  unknown %0d", phase, count, found);
     endtask
 
     initial begin
