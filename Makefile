@@ -133,3 +133,23 @@ datasheet-plots:
 
 datasheet-runs: rtl extracted
 	$(SIGNOFF) sim signoff/fatrill.toml vco_free --corner tt,ss_cold,ff_hot -j 2 --out $(VCO_RUN)
+
+# ==============================================================================
+# Lock detector
+# ==============================================================================
+# The flow runs in build/lockdet_flow on NUM_CORES cores (2 unless set).
+# lockdet-leakage remakes flow/lockdet_leakage.spice, which the sleep bench
+# includes, from a fresh routed netlist.
+.PHONY: lockdet-bench lockdet-reset lockdet-flow lockdet-leakage
+
+lockdet-bench:
+	benches/lockdet/run.sh bench
+
+lockdet-reset:
+	benches/lockdet/run.sh reset
+
+lockdet-flow:
+	flow/lockdet.sh
+
+lockdet-leakage:
+	flow/lockdet.sh --write-leakage
