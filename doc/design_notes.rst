@@ -640,6 +640,19 @@ schematic, which carries the same sizes. The kick's two sizes were later
 taken back to pull-up l=4 and sense device w=1, because they set two CI
 misses (section 13); the start-up pull-up and the power-down switch stay.
 
+11.6 Start-up on the extraction with the kick taken back
+--------------------------------------------------------
+With the kick back at pull-up l=4 and sense device w=1 (section 13), the
+drawn cell starts in 53.1 ns at ss_cold against the 50 ns row (36.7 ns at
+ff_hot; current 16.8 to 24.9 uA and loop margin 57.0 to 66.0 degrees meet
+their rows), from the bias bench on the extraction at the three corners
+(scratch run on commit 8c8ca80 with the drawn lock latch). The kick sizes
+that started the drawn cell in 42.0 ns set the two misses of section 13 in
+the loop, so the loop benches still take the bias cell from its schematic.
+Of the symptoms of 11.5 (``ready`` missing or late while the loop locked),
+the lock latch's of 10.5 are the same, but the drawn bias cell was not put
+back in the loop to confirm it.
+
 12. Static Error under Mismatch
 ===============================
 
