@@ -530,7 +530,7 @@ wiring, mostly the vss shields laid beside them, against the schematic's
 capacitors. A scratch rerun of the same case with the four coupling
 capacitors of the extraction at 10 by 10 um instead of 7 by 7 um left both
 flip-flops held just the same, so that loss of swing is not the cause, and
-the cause was found later (10.5).
+the cause is traced in 10.5.
 
 10.5 Lock latch held by its cross pairs
 ---------------------------------------
@@ -540,18 +540,24 @@ and the extraction's wiring on the shifted clock nodes (19.5 and 21.2 fF,
 7.2 fF of it between ``clks_p`` and ``clks_n``) cut their differential swing
 from 0.30 to 0.21 V peak to peak (wake bench with the latch's nodes saved,
 tt, 1.2 GHz, the latch's schematic against its extraction). The clock pairs
-then left enough current in the cross pairs, whose loop gain was about 4,
+then leave enough current in the cross pairs, whose loop gain is about 4,
 to hold the reset state through every tracking phase, so the master never
-flipped. Removing the 7.2 fF between the clock nodes from the extraction
-alone did not mend it (0.24 V, still held). The cross pairs of all eight
-latches are now w=2 instead of 3 (loop gain about 3), in the schematic and
-the layout script. With the drawn latch in the loop (scratch runs on commit
-8c8ca80 with this change), the wake bench locks and raises ``ready`` at 93.1, 83.0 and
-93.1 ns at tt, ss_cold and ff_hot at 1.2 GHz, and at 113.0 and 83.0 ns at
-the typical_hot and fast_hot_low crossings, where it never rose before. The
-holdoff bench reads 15.3 to 16.9 ns with ``ready`` cleared by the slip, and
-no_input meets its three rows at the three corners. The loop benches now
-simulate the latch's extraction.
+flips. Removing the 7.2 fF between the clock nodes from the extraction
+alone did not mend it (0.24 V, still held).
+
+Two more attempts were made, each in the schematic and the layout script
+and each with the latch's extraction in the loop (scratch runs on commits
+8c8ca80 and df54bf8). With the cross pairs of all eight
+latches at w=2 (loop gain about 3), the wake bench locked and raised
+``ready`` at 93.1, 83.0 and 93.1 ns at tt, ss_cold and ff_hot at 1.2 GHz and
+at 113.0 and 83.0 ns at the typical_hot and fast_hot_low crossings, the
+holdoff bench read 15.3 to 16.9 ns with the slip clearing ``ready``, and
+no_input met its three rows at the three corners. But ``ready`` never rose
+in 7 of the 16 mismatch samples at tt, although the loop locked in each
+(static error -30 to 33 ps). With the cross pairs at w=1.5 it never rose in
+6 of 16. The latch's margin against its clock's offset under mismatch is
+the part left, so the loop benches keep the latch's schematic, which CI
+runs with every sample's ``ready`` within 113 ns.
 
 11. Drawn Bias Cell
 ===================

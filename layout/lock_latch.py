@@ -13,7 +13,6 @@ from devices import Band, Canvas, Row, band_top, mim, resistor_row, row_width, w
 MOS = {
     "tail":     (4.0,  1.0,  2),
     "pair":     (3.0,  0.15, 2),
-    "cross":    (2.0,  0.15, 2),
     "switch":   (2.0,  0.15, 1),
     "reset":    (0.5,  0.15, 1),
     "offset":   (0.42, 2.0,  1),
@@ -168,7 +167,6 @@ def latch(name="lock_latch"):
                     buses, tracks, "vss")
         data = Row(pair, clock.x1 + PAIR_GAP, length, wf, pair_sequence(track, out_n, out_p, d1, d2, count),
                    buses, tracks, "vss")
-        wf, length, count = fingers("cross")
         cross = Row(pair, data.x1 + PAIR_GAP, length, wf, pair_sequence(hold, out_n, out_p, out_p, out_n, count),
                     buses, tracks, "vss")
         pads[k] = {"clock": clock, "data": data}
