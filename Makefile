@@ -73,6 +73,34 @@ signoff: rtl gds extracted
 test: unit signoff
 
 # ==============================================================================
+# Loop model
+# ==============================================================================
+# The model steps on a clock from model/main.cpp; verilator builds it with its
+# own optimisation flags and no machine-specific ones.
+VERILATOR    ?= verilator
+MODEL_SOURCES := model/model_bench.sv model/fatrill_model.sv model/lock_indicator.sv \
+                 rtl/lockdet.sv model/main.cpp
+MODEL_OUT    ?= build/model_sweeps
+
+.PHONY: model model-sweeps
+
+model: build/model/fatrill_model
+
+build/model/fatrill_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) --cc --exe --build -j 1 -O2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+		--top-module model_bench -Mdir build/model/obj -o ../fatrill_model $(MODEL_SOURCES)
+
+# Each corner's parameters come from one model bench run at that corner;
+# the sweeps then run the model alone and write doc/model_sweeps.txt.
+model-sweeps: model rtl extracted
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/fatrill.toml model --corner $$corner \
+			--out $(MODEL_OUT)/$$corner || exit 1; \
+	done
+	$(PYTHON) model/sweeps.py $(MODEL_OUT)
+
+# ==============================================================================
 # Design runs
 # ==============================================================================
 wake: rtl extracted
