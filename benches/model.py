@@ -175,6 +175,13 @@ def block_parameters(folder, logs):
     delay, period = extract.edge_delay(time, start["src"], start["ref"], tail)
     params["shaper_delay_ns"] = delay * 1e9
     params["xor_delay_ns"] = period / 4 * 1e9
+    grid, rise, fall, offset = extract.start_profile(
+        time, start["src"], start["ref"], start["vco"], enable,
+        params["reference_start_ns"] * 1e-9, params["ring_start_ns"] * 1e-9)
+    with open(path("start_profile.csv"), "w") as handle:
+        handle.write("time_ns,rise_ps,fall_ps,vco_offset_hz\n")
+        for row in zip(grid * 1e9, rise * 1e12, fall * 1e12, offset):
+            handle.write("{:.4f},{:.3f},{:.3f},{:.6g}\n".format(*row))
 
     hold = extract.load_table(path("holdoff.dat"), ["time", "lock_ind", "en", "bad_sample"])
     params["holdoff_ns"] = extract.holdoff(hold["time"], hold["lock_ind"], hold["en"],
@@ -202,7 +209,7 @@ def build_model():
 def model_arguments(params, extra):
     names = ("r1_ohm", "r2_ohm", "c1_f", "amp_gain", "amp_pole_hz", "amp_limit_v",
              "centre_hz", "kvco_hz_per_v", "control_pole_hz", "xor_delay_ns",
-             "bias_start_ns", "reference_start_ns", "shaper_delay_ns", "ring_start_ns",
+             "bias_start_ns", "reference_start_ns", "ring_start_ns",
              "holdoff_ns", "input_start_ns", "enable_ns")
     arguments = [f"+{name}={params[name]:.9g}" for name in names]
     arguments += [f"+{name}={value}" for name, value in extra.items()]
@@ -221,6 +228,7 @@ def run_model(folder, params, extra, stem="model_wake"):
     wake = os.path.join(folder, f"{stem}.csv")
     vectors = os.path.join(folder, f"{stem}.dat")
     command = [MODEL_BINARY, f"+pd_curve={os.path.join(folder, 'pd_curve.csv')}",
+               f"+start_profile={os.path.join(folder, 'start_profile.csv')}",
                f"+wake={wake}", f"+vectors={vectors}"] + model_arguments(params, extra)
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             text=True)

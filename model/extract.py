@@ -12,6 +12,8 @@ GAIN_REFERENCE_HZ = 1e6
 START_FRACTION = 0.5
 FINAL_WINDOW_S = 10e-9
 BIAS_FRACTION = 0.9
+PROFILE_SPACING_S = 0.5e-9
+RING_PERIODS = 3
 
 
 class ExtractError(Exception):
@@ -300,6 +302,53 @@ def edge_delay(time, source, output, start):
         raise ExtractError("an output edge before the first input edge")
     delay = outputs - inputs[earlier]
     return float(np.mean(delay)), period
+
+
+def edge_delays(time, source, output, rising):
+    """Each output crossing of one sense, less the source's latest one."""
+    mid = 0.5 * (np.min(source) + np.max(source))
+    inputs = crossings(time, source, mid, rising)
+    outputs = crossings(time, output, 0.0, rising)
+    outputs = outputs[outputs > inputs[0]] if len(inputs) else outputs
+    if len(inputs) < 3 or len(outputs) < 3:
+        raise ExtractError("too few edges for a delay")
+    earlier = np.searchsorted(inputs, outputs) - 1
+    return outputs, outputs - inputs[earlier]
+
+
+def start_profile(time, source, reference, vco, start, ref_start, ring_start,
+                  spacing=PROFILE_SPACING_S):
+    """Shaper edge delays and VCO frequency from enable, on a uniform grid.
+
+    The grid runs from the reference start to the end of the run, in
+    seconds after start. The delays are unwrapped about their final values
+    (a delay just past a period reads as a small one). The VCO frequency
+    is taken over each ring cycle (three output periods) and given as its
+    departure from the final frequency.
+    """
+    period = float(np.median(np.diff(crossings(time, source, 0.5 * (np.min(source) + np.max(source))))))
+    tail = time[-1] - FINAL_WINDOW_S
+    grid = np.arange(ref_start, time[-1] - start, spacing)
+    if len(grid) < 10:
+        raise ExtractError("the run leaves too little time after the reference starts")
+    profile = [grid]
+    for rising in (True, False):
+        edges, delays = edge_delays(time, source, reference, rising)
+        final = float(np.mean(delays[edges >= tail]))
+        delays = final + (delays - final + period / 2) % period - period / 2
+        keep = edges >= start + ref_start
+        if np.count_nonzero(keep) < 3:
+            raise ExtractError("too few reference edges after its start")
+        profile.append(np.interp(grid + start, edges[keep], delays[keep]))
+    edges = crossings(time, vco)
+    edges = edges[edges >= start + ring_start]
+    if len(edges) < 8:
+        raise ExtractError("too few VCO edges after the ring starts")
+    cycle_times = (edges[RING_PERIODS:] + edges[:-RING_PERIODS]) / 2
+    frequency = RING_PERIODS / (edges[RING_PERIODS:] - edges[:-RING_PERIODS])
+    final = float(np.mean(frequency[cycle_times >= tail]))
+    profile.append(np.interp(grid + start, cycle_times, frequency - final))
+    return tuple(profile)
 
 
 def holdoff(time, lock_ind, enable, bad_sample):

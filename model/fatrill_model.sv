@@ -4,8 +4,9 @@
 `timescale 1ns/1ps
 
 module fatrill_model #(
-    parameter int CURVE_POINTS = 128,
-    parameter int DELAY_STEPS  = 64
+    parameter int CURVE_POINTS   = 128,
+    parameter int PROFILE_POINTS = 1024,
+    parameter int DELAY_STEPS    = 64
 ) (
     input  logic clk,
     input  logic clk_bench,
@@ -31,11 +32,12 @@ module fatrill_model #(
     input  real  xor_delay_ns,
     input  real  bias_start_ns,
     input  real  reference_start_ns,
-    input  real  shaper_delay_ns,
     input  real  ring_start_ns,
     input  real  holdoff_ns,
 
     output real  reference_phase,
+    output real  reference_rise_phase,
+    output real  reference_fall_phase,
     output real  vco_phase,
     output logic reference_on,
     output logic ring_on,
@@ -115,6 +117,63 @@ module fatrill_model #(
     endfunction
 
     // -------------------------------------------------------------------------
+    // Start profile
+    // -------------------------------------------------------------------------
+    // The shaper's rising and falling edge delays and the VCO's departure
+    // from its final centre frequency, on a uniform grid of time after
+    // enable, read once from the file named by +start_profile. They carry
+    // the bias, duty loop and ring settling of a transistor start.
+    real    profile_time_ns [PROFILE_POINTS];
+    real    profile_rise_ns [PROFILE_POINTS];
+    real    profile_fall_ns [PROFILE_POINTS];
+    real    profile_vco_hz  [PROFILE_POINTS];
+    integer profile_count;
+    real    profile_spacing_ns;
+
+    initial begin
+        string  path;
+        string  header;
+        integer file;
+        integer fields;
+        real    time_ns;
+        real    rise_ps;
+        real    fall_ps;
+        real    offset_hz;
+
+        profile_count = 0;
+        if (!$value$plusargs("start_profile=%s", path))
+            $fatal(1, "no +start_profile file");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open %s", path);
+        fields = $fgets(header, file);
+        while (!$feof(file) && profile_count < PROFILE_POINTS) begin
+            fields = $fscanf(file, "%f,%f,%f,%f\n", time_ns, rise_ps, fall_ps, offset_hz);
+            if (fields == 4) begin
+                profile_time_ns[profile_count] = time_ns;
+                profile_rise_ns[profile_count] = rise_ps * 1e-3;
+                profile_fall_ns[profile_count] = fall_ps * 1e-3;
+                profile_vco_hz[profile_count]  = offset_hz;
+                profile_count = profile_count + 1;
+            end else if (fields != -1) begin
+                $fatal(1, "%s: unreadable row %0d", path, profile_count + 2);
+            end
+        end
+        if (!$feof(file))
+            $fatal(1, "%s: more than %0d points", path, PROFILE_POINTS);
+        $fclose(file);
+        if (profile_count < 4)
+            $fatal(1, "%s: only %0d points", path, profile_count);
+        profile_spacing_ns = (profile_time_ns[profile_count-1] - profile_time_ns[0])
+                           / (profile_count - 1);
+        for (int k = 1; k < PROFILE_POINTS; k++)
+            if (k < profile_count
+                && (profile_time_ns[k] - profile_time_ns[k-1] > 1.001 * profile_spacing_ns
+                    || profile_time_ns[k] - profile_time_ns[k-1] < 0.999 * profile_spacing_ns))
+                $fatal(1, "%s: times are not evenly spaced", path);
+    end
+
+    // -------------------------------------------------------------------------
     // Time from enable and block starts
     // -------------------------------------------------------------------------
     real  awake_ns;
@@ -129,6 +188,31 @@ module fatrill_model #(
     assign reference_on = en && awake_ns >= reference_start_ns;
     assign ring_on      = en && awake_ns >= ring_start_ns;
 
+    real    profile_position;
+    integer profile_index;
+    real    profile_share;
+    real    shaper_rise_ns;
+    real    shaper_fall_ns;
+    real    vco_offset_hz;
+
+    always_comb begin
+        profile_position = (awake_ns - profile_time_ns[0]) / profile_spacing_ns;
+        if (profile_position < 0.0)
+            profile_position = 0.0;
+        if (profile_position > profile_count - 1)
+            profile_position = profile_count - 1;
+        profile_index = $rtoi(profile_position);
+        if (profile_index > profile_count - 2)
+            profile_index = profile_count - 2;
+        profile_share  = profile_position - profile_index;
+        shaper_rise_ns = profile_rise_ns[profile_index]
+                       + profile_share * (profile_rise_ns[profile_index+1] - profile_rise_ns[profile_index]);
+        shaper_fall_ns = profile_fall_ns[profile_index]
+                       + profile_share * (profile_fall_ns[profile_index+1] - profile_fall_ns[profile_index]);
+        vco_offset_hz  = profile_vco_hz[profile_index]
+                       + profile_share * (profile_vco_hz[profile_index+1] - profile_vco_hz[profile_index]);
+    end
+
     // -------------------------------------------------------------------------
     // Detector with the XOR's averaging delay
     // -------------------------------------------------------------------------
@@ -140,7 +224,10 @@ module fatrill_model #(
     integer delay_taps;
     real    detector_v;
 
-    assign reference_phase = input_phase - shaper_delay_ns * 1e-9 * input_hz;
+    // The XOR answers both edges, so it sees their mean delay.
+    assign reference_rise_phase = input_phase - shaper_rise_ns * 1e-9 * input_hz;
+    assign reference_fall_phase = input_phase - shaper_fall_ns * 1e-9 * input_hz;
+    assign reference_phase      = (reference_rise_phase + reference_fall_phase) / 2.0;
     assign lag_cycles      = reference_phase - vco_phase;
     assign detector_now    = (reference_on && ring_on) ? detector_output(360.0 * lag_cycles) : 0.0;
     assign delay_taps      = $rtoi(xor_delay_ns / step_ns + 0.5);
@@ -199,7 +286,7 @@ module fatrill_model #(
     real next_phase;
     logic sample;
 
-    assign vco_hz     = centre_hz + kvco_hz_per_v * control_v;
+    assign vco_hz     = centre_hz + vco_offset_hz + kvco_hz_per_v * control_v;
     assign next_phase = vco_phase + vco_hz * step_ns * 1e-9;
 
     always_ff @(posedge clk or negedge en) begin

@@ -23,7 +23,7 @@ module model_bench (
     real centre_offset_hz, ripple_v, ripple_hz, ripple_edge_ns;
     real r1_ohm, r2_ohm, c1_f, amp_gain, amp_pole_hz, amp_limit_v;
     real centre_hz, kvco_hz_per_v, control_pole_hz, xor_delay_ns;
-    real bias_start_ns, reference_start_ns, shaper_delay_ns, ring_start_ns;
+    real bias_start_ns, reference_start_ns, ring_start_ns;
     real holdoff_ns, every_ns, enable_ns;
     integer open_loop_flag;
     string wake_path, vectors_path;
@@ -61,7 +61,6 @@ module model_bench (
         xor_delay_ns       = required("xor_delay_ns");
         bias_start_ns      = required("bias_start_ns");
         reference_start_ns = required("reference_start_ns");
-        shaper_delay_ns    = required("shaper_delay_ns");
         ring_start_ns      = required("ring_start_ns");
         holdoff_ns         = required("holdoff_ns");
         step_ps            = optional("step_ps", 50.0);
@@ -139,7 +138,8 @@ module model_bench (
     // -------------------------------------------------------------------------
     // Loop
     // -------------------------------------------------------------------------
-    real  reference_phase, vco_phase, filter_v, control_v, phase_error;
+    real  reference_phase, reference_rise_phase, reference_fall_phase;
+    real  vco_phase, filter_v, control_v, phase_error;
     logic reference_on, ring_on, lock_ind, ready;
 
     fatrill_model u_model (
@@ -163,10 +163,11 @@ module model_bench (
         .xor_delay_ns       (xor_delay_ns),
         .bias_start_ns      (bias_start_ns),
         .reference_start_ns (reference_start_ns),
-        .shaper_delay_ns    (shaper_delay_ns),
         .ring_start_ns      (ring_start_ns),
         .holdoff_ns         (holdoff_ns),
         .reference_phase    (reference_phase),
+        .reference_rise_phase (reference_rise_phase),
+        .reference_fall_phase (reference_fall_phase),
         .vco_phase          (vco_phase),
         .reference_on       (reference_on),
         .ring_on            (ring_on),
@@ -183,10 +184,21 @@ module model_bench (
     // The vectors file has the columns of the wake bench's wrdata, so the
     // same edge script reads both. Stopped clocks sit at a negative level.
     real  source_v, ref_v, vco_v, next_write_ns;
+    real  rise_share, edge_phase;
     logic write_now;
 
+    // The shaped input's rising crossings follow the rising edge delay and
+    // its falling crossings the falling one: the wave's phase blends from
+    // one to the other over each half cycle, refined once.
+    always_comb begin
+        rise_share = 0.5 - 0.5 * $cos(2.0 * PI * reference_rise_phase);
+        edge_phase = reference_rise_phase + rise_share * (reference_fall_phase - reference_rise_phase);
+        rise_share = 0.5 - 0.5 * $cos(2.0 * PI * edge_phase);
+        edge_phase = reference_rise_phase + rise_share * (reference_fall_phase - reference_rise_phase);
+    end
+
     assign source_v  = 0.9 + 0.3 * $sin(2.0 * PI * input_phase);
-    assign ref_v     = reference_on ? 0.2 * $sin(2.0 * PI * reference_phase) : -0.2;
+    assign ref_v     = reference_on ? 0.2 * $sin(2.0 * PI * edge_phase) : -0.2;
     assign vco_v     = ring_on ? 0.2 * $sin(2.0 * PI * vco_phase) : -0.2;
     assign write_now = now_ns >= next_write_ns - STEP_NS / 2.0;
 

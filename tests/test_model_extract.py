@@ -273,3 +273,42 @@ def test_holdoff_never_high_fails():
     time, lock, enable, bad = lock_waveform(16e-9)
     with pytest.raises(ExtractError):
         extract.holdoff(time, np.zeros_like(lock), enable, bad)
+
+
+def start_run(drift=60e-12, slow=100e6):
+    """A source, a shaped copy whose delay settles, and a VCO that starts slow."""
+    time = np.arange(0, 90e-9, 5e-12)
+    period = 1 / 1.2e9
+    source = 0.9 + 0.3 * np.sin(2 * math.pi * time / period)
+    delay = 0.4e-9 + drift * np.exp(-np.clip(time - 30e-9, 0, None) / 5e-9)
+    reference = np.where(time > 26e-9, np.sin(2 * math.pi * (time - delay) / period), -0.1)
+    frequency = 1.2e9 - slow * np.exp(-np.clip(time - 32e-9, 0, None) / 4e-9)
+    phase = np.cumsum(frequency) * 5e-12
+    vco = np.where(time > 32e-9, np.sin(2 * math.pi * (phase - phase[time > 32e-9][0])), -0.1)
+    return time, source, reference, vco
+
+
+def test_start_profile_known():
+    grid, rise, fall, offset = extract.start_profile(*start_run(), 20e-9, 6e-9, 12e-9)
+    assert grid[0] == pytest.approx(6e-9)
+    assert np.all(np.diff(grid) == pytest.approx(extract.PROFILE_SPACING_S))
+    at = np.searchsorted(grid, 12e-9)
+    expected = 0.4e-9 + 60e-12 * math.exp(-2 / 5)
+    assert rise[at] == pytest.approx(expected, abs=3e-12)
+    assert fall[at] == pytest.approx(expected, abs=3e-12)
+    assert rise[-1] == pytest.approx(0.4e-9, abs=1e-12)
+    assert offset[np.searchsorted(grid, 13e-9)] == pytest.approx(-100e6 * math.exp(-1 / 4), rel=0.1)
+    assert abs(offset[-1]) < 1e6
+
+
+def test_start_profile_keeps_the_sign_of_the_drift():
+    grid, rise, _, offset = extract.start_profile(*start_run(drift=-60e-12, slow=-100e6),
+                                                  20e-9, 6e-9, 12e-9)
+    assert rise[np.searchsorted(grid, 12e-9)] < 0.38e-9
+    assert offset[np.searchsorted(grid, 13e-9)] > 50e6
+
+
+def test_start_profile_without_vco_fails():
+    time, source, reference, vco = start_run()
+    with pytest.raises(ExtractError):
+        extract.start_profile(time, source, reference, np.full_like(vco, -0.1), 20e-9, 6e-9, 12e-9)
