@@ -80,7 +80,7 @@ test: unit signoff
 VERILATOR    ?= verilator
 MODEL_SOURCES := model/model_bench.sv model/fatrill_model.sv model/lock_indicator.sv \
                  rtl/lockdet.sv model/main.cpp
-MODEL_OUT    ?= build/model_sweeps
+MODEL_OUT    ?= build/model_runs
 
 .PHONY: model model-sweeps
 
@@ -91,14 +91,17 @@ build/model/fatrill_model: $(MODEL_SOURCES)
 	$(VERILATOR) --cc --exe --build -j 1 -O2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 		--top-module model_bench -Mdir build/model/obj -o ../fatrill_model $(MODEL_SOURCES)
 
-# Each corner's parameters come from one model bench run at that corner;
-# the sweeps then run the model alone and write doc/model_sweeps.txt.
+# Each corner's parameters come from one model bench run at that corner,
+# which is made only where its folder has none; the sweeps then run the
+# model alone and print their tables.
 model-sweeps: model rtl extracted
 	for corner in tt ss_cold ff_hot; do \
+		[ -f $(MODEL_OUT)/$$corner/spec/model/$$corner/model_params.txt ] || \
 		$(SIGNOFF) sim signoff/fatrill.toml model --corner $$corner \
 			--out $(MODEL_OUT)/$$corner || exit 1; \
 	done
-	$(PYTHON) model/sweeps.py $(MODEL_OUT)
+	$(PYTHON) model/sweeps.py $(MODEL_OUT) > $(MODEL_OUT)/sweeps.txt; \
+		status=$$?; cat $(MODEL_OUT)/sweeps.txt; exit $$status
 
 # ==============================================================================
 # Design runs
