@@ -136,7 +136,9 @@ def block_parameters(folder, logs):
     finished(logs, "start", "start_done")
     finished(logs, "holdoff", "holdoff_done")
     finished(logs, "amp_dc", "amp_dc_done")
-    path = lambda name: os.path.join(folder, name)  # noqa: E731
+
+    def path(name):
+        return os.path.join(folder, name)
 
     ac = extract.load_table(path("ac.dat"), ["freq", "filter_ohm", "amp_gain", "control_gain"])
     freq = ac["freq"]
@@ -266,8 +268,8 @@ def main():
         params["input_start_ns"] = figures.pop("input_start_ns")
         params["enable_ns"] = figures.pop("enable_ns")
         write_parameters(folder, params)
-        transistor = edges.wake_figures(edges.load(os.path.join(folder, "wake.dat")))
         transistor_vectors = edges.load(os.path.join(folder, "wake.dat"))
+        transistor = edges.wake_figures(transistor_vectors)
         step_at = edges.step_at(transistor_vectors)
         stop = float(transistor_vectors["time"][-1])
         input_hz = 1 / edges.mean_period(edges.crossings(

@@ -104,11 +104,11 @@ def phase_steps(folder, scratch):
     for step in STEPS_PS:
         vectors = run(folder, scratch, 400, 300, step_ps=step)
         times, errors = averaged_errors(vectors)
-        before = errors[(times > 260e-9) & (times < 300e-9)].mean()
         after = errors[times > 300e-9]
         final = after[len(after) // 2:].mean()
-        peak = np.max(after - final) if final > before else np.max(final - after)
-        rows.append((step, (final - before) * 1e12, max(peak, 0.0) / (step * 1e-12) * 100))
+        jump = np.min(after - final)
+        peak = np.max(after - final)
+        rows.append((step, jump * 1e12, max(peak, 0.0) / (step * 1e-12) * 100))
     return rows
 
 
@@ -196,13 +196,13 @@ def main(argv):
         failures += bool(raised)
     print()
 
-    print("Input phase steps (response in ps, overshoot in %)\n")
+    print("Input phase steps (largest error after the step in ps, overshoot in %)\n")
     rows = []
     for index, step in enumerate(STEPS_PS):
         row = [f"{step}"]
         for corner in CORNERS:
-            _, moved, overshoot = results[corner]["steps"][index]
-            row.append(f"{moved:.1f} / {overshoot:.1f}")
+            _, jump, overshoot = results[corner]["steps"][index]
+            row.append(f"{jump:.1f} / {overshoot:.1f}")
         rows.append(row)
     print(table(["Step (ps)"] + list(CORNERS), rows) + "\n")
 
