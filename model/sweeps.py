@@ -44,6 +44,16 @@ def corner_folder(runs, corner):
     return folder
 
 
+def centre_hz(folder):
+    """The corner's VCO centre, from its parameter file."""
+    with open(os.path.join(folder, "model_params.txt")) as handle:
+        for line in handle:
+            name, _, value = line.strip().lstrip("+").partition("=")
+            if name == "centre_hz":
+                return float(value)
+    raise SweepError(f"no centre_hz in {folder}")
+
+
 def run(folder, scratch, stop_ns, step_at_ns, **extra):
     """One model run; returns the vectors that edges.py reads."""
     with open(os.path.join(folder, "model_params.txt")) as handle:
@@ -80,9 +90,11 @@ def ready_time(vectors):
 # Sweeps
 # ==============================================================================
 def start_errors(folder, scratch):
+    """The VCO's centre is set to the input frequency less the start error."""
     rows = []
+    offset = INPUT_HZ - centre_hz(folder)
     for error in START_ERRORS_MHZ:
-        vectors = run(folder, scratch, 400, 340, centre_offset_hz=-error * 1e6)
+        vectors = run(folder, scratch, 400, 340, centre_offset_hz=offset - error * 1e6)
         figures = edges.wake_figures(vectors)
         ready = figures.get("ready_ns")
         early = ready is not None and ready < figures["lock_ns"]
@@ -91,10 +103,12 @@ def start_errors(folder, scratch):
 
 
 def beats(folder, scratch):
+    """The open-loop VCO runs at the input frequency plus the beat."""
     rows = []
+    offset = INPUT_HZ - centre_hz(folder)
     for beat in BEATS_MHZ:
-        vectors = run(folder, scratch, 1020, 1019, open_loop=1, centre_offset_hz=beat * 1e6,
-                      every_ns=0.05)
+        vectors = run(folder, scratch, 1020, 1019, open_loop=1,
+                      centre_offset_hz=offset + beat * 1e6, every_ns=0.05)
         rows.append((beat, ready_time(vectors)))
     return rows
 

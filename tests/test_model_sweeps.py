@@ -31,3 +31,14 @@ def test_ready_never_rises():
 def test_missing_corner_run_fails(tmp_path):
     with pytest.raises(sweeps.SweepError):
         sweeps.corner_folder(str(tmp_path), "tt")
+
+
+def test_centre_is_read_from_the_parameters(tmp_path):
+    (tmp_path / "model_params.txt").write_text("+r1_ohm=64842\n+centre_hz=1.2173e+09\n")
+    assert sweeps.centre_hz(str(tmp_path)) == pytest.approx(1.2173e9)
+
+
+def test_missing_centre_fails(tmp_path):
+    (tmp_path / "model_params.txt").write_text("+r1_ohm=64842\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.centre_hz(str(tmp_path))
