@@ -169,7 +169,131 @@ Commit   Model                                                 tt      ss_cold  
 5. Model Sweeps
 ===============
 
-SWEEPS
+The sweeps below are too long for CI. They come from ``make model-sweeps``
+at commit 5d5ad3f, which ran the model alone with the parameters and tables
+of the three corner runs of section 3 (commit 8d45360). Every run starts
+from enable as the wake bench does. ``lock_ns`` and ``ready_ns`` are taken by
+``edges.wake_figures`` over a 400 ns run with the input step at 340 ns.
+
+5.1 Start Error
+---------------
+
+The start error is the input frequency less the VCO's centre. The input is
+held at 1.2 GHz and the VCO's centre is set to 1.2 GHz less the error. The
+errors span the input range's ends with the worst code centring (up to
+90 MHz either way) and the part between codes (near 200 MHz). The table
+gives the lock and ready times in ns after enable (model).
+
+=================  =======  ============  ===========  ========  =============  ============
+Start error (MHz)  tt lock  ss_cold lock  ff_hot lock  tt ready  ss_cold ready  ff_hot ready
+=================  =======  ============  ===========  ========  =============  ============
+-200               166.0    117.7         181.8        193.0     153.0          213.0
+-150               99.3     73.5          110.5        123.0     103.0          143.0
+-120               73.9     72.7          95.5         113.0     103.0          133.0
+-90                63.9     56.5          70.5         93.0      83.0           103.0
+-75                52.7     52.3          57.2         93.0      83.0           93.0
+-60                38.5     49.0          45.5         83.0      83.0           93.0
+-45                30.6     45.6          29.3         73.0      83.0           83.0
+-30                28.9     34.8          28.0         73.0      83.0           73.0
+-15                28.1     33.1          26.8         73.0      83.0           73.0
++0                 27.2     32.3          25.9         73.0      83.0           73.0
++15                26.0     31.5          25.1         83.0      83.0           73.0
++30                23.1     35.2          22.2         83.0      83.0           83.0
++45                31.0     36.9          28.4         83.0      83.0           83.0
++60                50.2     37.7          47.2         83.0      93.0           83.0
++75                51.4     56.9          47.2         83.0      83.0           83.0
++90                52.7     59.8          47.6         83.0      83.0           73.0
++120               55.2     64.0          62.6         93.0      83.0           93.0
++150               90.2     76.0          91.4         113.0     103.0          133.0
++200               147.2    129.8         160.5        173.0     153.0          193.0
+=================  =======  ============  ===========  ========  =============  ============
+
+Every start locked in the model, and ``ready`` never rose before the lock
+time. Ready misses the specification's 150 ns at 200 MHz of either sign at
+every corner (153 to 213 ns), and comes at 133 to 143 ns at 120 and
+150 MHz at ff_hot, with little margin. The model has no
+fine-range limit on the VCO (section 6), so its pull-in beyond 90 MHz is
+optimistic. On transistors the part between codes does not lock at
+1.26 GHz (start error 192 MHz), while the model locks at 200 MHz. These
+cases are recorded as missed or unconfirmed, not as met.
+
+5.2 Beats through the Lock Indicator
+------------------------------------
+
+The loop is opened (control held at zero) and the VCO runs at 1.2 GHz plus
+the beat, for 1 us after enable. The lock indicator and the lock detector
+RTL see every VCO edge. Every beat from 0 to 150 MHz in 1 MHz steps was
+run. The table gives the first ``ready`` after enable in ns, or none, for
+some of them (model).
+
+==========  ====  =======  ======
+Beat (MHz)  tt    ss_cold  ff_hot
+==========  ====  =======  ======
+0           83.0  none     73.1
+1           83.0  243.0    73.1
+5           73.1  103.1    73.1
+10          73.1  93.0     153.1
+20          none  none     none
+50          none  none     none
+83          none  none     none
+96          none  none     none
+100         none  none     none
+117         none  none     none
+150         none  none     none
+==========  ====  =======  ======
+
+No beat from 15 to 150 MHz raises ``ready`` at any corner, which includes
+the aliasing beats of 83, 96, 100 and 117 MHz. Low beats do raise it: 1 to
+14 MHz at tt and 1 to 13 MHz at ss_cold and ff_hot. At such a beat the
+phase stays inside the latch's quarter-period window for 1/(2 beat), 36 ns
+or more at 14 MHz, which is longer than the hold-off, the synchroniser and
+three samples together, so the indicator cannot tell the beat from lock.
+These are recorded as missed cases of "no early ready". In the closed loop
+a start error passes through such a beat only while the loop pulls in, and
+section 5.1 shows no early ready there. At 0 MHz the open-loop phase stays
+where the ring started it: inside the window at tt and ff_hot, and 319 ps
+from quadrature at ss_cold, where ``ready`` stays low.
+
+5.3 Input Phase Steps
+---------------------
+
+The locked loop takes an input phase step (the input delayed) at 300 ns.
+The table gives the largest ring-averaged phase error after the step (ps)
+and the overshoot of the error beyond its final value, in percent of the
+step (model).
+
+=========  ============  ============  =============
+Step (ps)  tt            ss_cold       ff_hot
+=========  ============  ============  =============
+10         -5.2 / 7.6    -4.4 / 5.8    -5.9 / 10.3
+20         -10.4 / 7.6   -8.9 / 5.8    -11.7 / 10.3
+50         -25.9 / 7.6   -22.0 / 5.8   -29.3 / 10.3
+100        -52.9 / 7.6   -45.0 / 5.8   -59.6 / 10.3
+200        -119.5 / 7.6  -157.4 / 5.8  -131.9 / 10.2
+=========  ============  ============  =============
+
+The overshoot does not depend on the step up to 100 ps. The model's
+overshoot is lower than the transistors' 12 to 14 % at 50 ps (section 3).
+
+5.4 Control Disturbance
+-----------------------
+
+A 25 MHz trapezoid with 1 ns edges is added to the differential VCO control
+from enable on, standing for supply ripple that reaches the control. The
+table gives the phase error's peak-to-peak over the 80 ns after ``ready``,
+every edge, in ps (model).
+
+================  ====  =======  ======
+Disturbance (mV)  tt    ss_cold  ff_hot
+================  ====  =======  ======
+5                 5.8   5.9      6.4
+10                11.6  11.1     12.7
+20                23.2  21.7     25.5
+================  ====  =======  ======
+
+The error grows in proportion, about 1.2 ps per mV of control at 25 MHz.
+How much supply ripple reaches the control is not modelled; the ripple
+bench judges the transistors.
 
 6. Limits
 =========
