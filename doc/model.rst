@@ -310,3 +310,24 @@ The model leaves out these effects, which the figures above bear on:
   the VCO centre, not the input frequency.
 - Small-amplitude cycles before the ring and the shaped input reach half
   their final swing.
+
+7. Planted Fault
+================
+
+The fault ``fault_circuit_model`` (``tests/faults/filter_r2_width.patch``)
+draws the filter's R2 (``XR2p`` and ``XR2n``) at w=2 instead of w=1. It moves
+the model's filter zero and is caught by the row ``filter_zero``, which holds
+``pd_curve.fz_mhz`` between 5 and 13 MHz at every corner. The table below
+comes from ``signoff sim signoff/fatrill.toml pd_curve --corner
+tt,ss_cold,ff_hot -j 1`` at commit 8d45360, on the design and on a copy of it
+with the patch applied (schematic filter).
+
+==============================  ========  ========  ========
+Filter zero (MHz)               tt        ss_cold   ff_hot
+==============================  ========  ========  ========
+Design                          8.11      6.66      10.18
+With R2 at w=2                  15.44     12.62     19.36
+==============================  ========  ========  ========
+
+The fault misses the row at tt and ff_hot. The full fault run of sign-off
+(``signoff run``) was not made here.
