@@ -96,7 +96,8 @@ tt, ss_cold and ff_hot, two ngspice runs at a time).
 
 The figures below come from ``signoff sim signoff/fatrill.toml model
 --corner C --out build/model_runs/C`` at commit 8d45360, run for tt,
-ss_cold and ff_hot one after the other. The blocks are on the schematic
+ss_cold and ff_hot one after the other, and repeated at commit 16176d0
+with the same figures. The blocks are on the schematic
 except the VCO core, the detector halves and the output buffer, which are
 extracted, as in every loop bench. The model's figures are marked (model),
 the others come from transistors.
@@ -155,12 +156,13 @@ locked too early, because in the transistor start the ring runs 120 to
 160 MHz slow for its first 5 ns while the bias overshoots and settles, and
 the shaper's edges move by up to 75 ps while its duty loop settles. The
 second form takes both as tables against time from the open-loop start run.
-The attempts are listed below (same command and corners).
+The attempts are listed below (same command and corners). The first form's
+ff_hot run gave no figure, because the model was rebuilt while it ran.
 
 =======  ====================================================  ======  =======  ======
 Commit   Model                                                 tt      ss_cold  ff_hot
 =======  ====================================================  ======  =======  ======
-6f02495  settled shaper delay, VCO at its centre from the      19.9 %  36.1 %   not run
+6f02495  settled shaper delay, VCO at its centre from the      19.9 %  36.1 %   none
          ring's start
 8d45360  shaper edge delays and VCO departure from the start   0.06 %  2.63 %   3.39 %
          run, as tables against time from enable
