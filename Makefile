@@ -73,6 +73,37 @@ signoff: rtl gds extracted
 test: unit signoff
 
 # ==============================================================================
+# Loop model
+# ==============================================================================
+# The model steps on a clock from model/main.cpp; verilator builds it with its
+# own optimisation flags and no machine-specific ones.
+VERILATOR    ?= verilator
+MODEL_SOURCES := model/model_bench.sv model/fatrill_model.sv model/lock_indicator.sv \
+                 rtl/lockdet.sv model/main.cpp
+MODEL_OUT    ?= build/model_runs
+
+.PHONY: model model-sweeps
+
+model: build/model/fatrill_model
+
+build/model/fatrill_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) --cc --exe --build -j 1 -O2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+		--top-module model_bench -Mdir build/model/obj -o ../fatrill_model $(MODEL_SOURCES)
+
+# Each corner's parameters come from one model bench run at that corner,
+# which is made only where its folder has none; the sweeps then run the
+# model alone and print their tables.
+model-sweeps: model rtl extracted
+	for corner in tt ss_cold ff_hot; do \
+		[ -f $(MODEL_OUT)/$$corner/spec/model/$$corner/model_params.txt ] || \
+		$(SIGNOFF) sim signoff/fatrill.toml model --corner $$corner \
+			--out $(MODEL_OUT)/$$corner || exit 1; \
+	done
+	$(PYTHON) model/sweeps.py $(MODEL_OUT) > $(MODEL_OUT)/sweeps.txt; \
+		status=$$?; cat $(MODEL_OUT)/sweeps.txt; exit $$status
+
+# ==============================================================================
 # Design runs
 # ==============================================================================
 wake: rtl extracted
