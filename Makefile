@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl gds extracted plot unit signoff test wake sim crossings pending clean
 
-all: rtl gds extracted
+all: rtl gds extracted model
 
 # ==============================================================================
 # Build
@@ -53,7 +53,7 @@ unit:
 # Every configuration runs whole, all at once so that the drawn cells'
 # serial checks overlap the loop benches, and the target fails after the
 # last one if any of them failed.
-signoff: rtl gds extracted
+signoff: rtl gds extracted model
 	@mkdir -p build/logs; rm -f build/logs/*.status build/logs/*.log; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
