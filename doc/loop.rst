@@ -149,3 +149,19 @@ duty spread, a duty loop on the VCO output would be needed, which is a
 change of the architecture and has not been reviewed. The figure of the
 final CI run is in the README.
 
+The detector's pairs were then tried at w=6 l=0.3 (four times the area,
+same ratio), with the detector halves from their schematic, in a scratch
+run of the 16 samples on commit df54bf8 (``signoff sim
+signoff/fatrill.toml wake --corner tt --samples 16 --at fref=1.2e9 --at
+full=0``). That commit simulated the lock latch's extraction (design note
+10.5), so its baseline was run the same way: mean plus three sigma read
+63.7 ps before and 69.6 ps after the change (static sigma 18.8 ps), and the
+larger pairs cut the VCO's output swing from 586 to 541 mV at tt, because
+their gates load both clocks. The offset of the detector halves therefore
+does not set the figure alone, and area in the detector does not reach
+15 ps. The three attempts (the duty-sense pair and output loads, the
+detector pairs, and the earlier group study) leave the output duty spread
+of the ring, drivers and output loads (sigma 1.8 to 2.8 %, 8.4 ps of split
+per percent) as the part that only a trim or a duty loop on the VCO output
+can take out.
+
