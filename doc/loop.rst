@@ -159,8 +159,8 @@ full=0``). That commit simulated the lock latch's extraction (design note
 larger pairs cut the VCO's output swing from 586 to 541 mV at tt, because
 their gates load both clocks. The offset of the detector halves therefore
 does not set the figure alone, and area in the detector does not reach
-15 ps. The three attempts (the duty-sense pair and output loads, the
-detector pairs, and the earlier group study) leave the output duty spread
+15 ps. The two attempts (the duty-sense pair and output loads, and the
+detector pairs) and the group study leave the output duty spread
 of the ring, drivers and output loads (sigma 1.8 to 2.8 %, 8.4 ps of split
 per percent) as the part that only a trim or a duty loop on the VCO output
 can take out.
