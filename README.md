@@ -10,6 +10,10 @@ TA 6.4), rebuilt in CMOS: a pulse shaper, a symmetric XOR phase detector with a
 lead-lag filter, a single-stage error amplifier and an edge-combining ring VCO
 whose output period is two stage delays.
 
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
+electrical characteristics from the last CI run, the timing of `ready`, the
+coarse codes, the crossings, the mismatch results and the open items.
+
 ## 1. Block Diagram
 
 Every analog block is a hand-written SPICE subcircuit under `cells/`, and
@@ -124,10 +128,15 @@ bash .ci/run
 ```
 
 `make test` draws the cells (`make gds`), extracts and merges them (`make
-extracted`), runs the unit tests and then `signoff run` whole on each
-configuration in `signoff/` at once, and `make pending`
-prints the open items. `make crossings` runs the corner crossings outside CI
-(doc/crossings.rst), and `make plot` redraws the layout picture.
+extracted`), builds the lock detector for Icarus (`make rtl`) and the loop's
+real-number model in Verilator (`make model`), runs the unit tests and then
+`signoff run` whole on each configuration in `signoff/` at once, and `make
+pending` prints the open items. Outside CI, `make crossings` runs the corner
+crossings (doc/crossings.rst), `make model-sweeps` runs the model's long
+sweeps (doc/model.rst), `make lockdet-flow` takes the lock detector through
+the OpenROAD flow by itself, `make datasheet RUN=... RUN_LABEL=...` remakes
+the datasheet's tables and plots from a sign-off run, and `make plot`
+redraws the layout picture.
 
 ## 4. Tools
 
@@ -137,8 +146,10 @@ The project needs the tools below on the path.
 |---|---|
 | `signoff` | sign-off of every configuration in `signoff/`; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog 13 | the lock detector under d_cosim |
-| Python 3 with NumPy and pytest | the measurement scripts under `benches/` and their tests |
+| Icarus Verilog 13 | the lock detector under d_cosim, its bench and its reset test |
+| Verilator 5 | the loop's real-number model |
+| Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the lock detector's sky130hd flow |
+| Python 3 with NumPy, matplotlib and pytest | the measurement scripts, the model's extraction, the datasheet's tables and plots, and their tests |
 | KLayout's Python module (`klayout` from PyPI) | the layout scripts under `layout/` |
 | Magic and Netgen | DRC, LVS and extraction of the drawn cells, run by `signoff` |
 | SKY130 PDK in `$PDK_ROOT` | device models |
@@ -152,8 +163,10 @@ The repository holds the items below.
 | `cells/` | one subcircuit per block, `xor_pd.spice` and `fatrill.spice` as parent levels |
 | `layout/` | one layout script per drawn cell, their shared primitives (`devices.py`), the finger-merging script and the picture script |
 | `rtl/` | `lockdet.sv` and its d_cosim wrapper |
-| `benches/` | the loop decks (`wake`, `ripple`, `sleep`), the bias bench, `vco_core.sp`, block benches under `blocks/`, `edges.py` and `ring_cap.py` |
+| `model/` | the loop's real-number model, its Verilator top, the parameter extraction and the sweeps |
+| `flow/` | the lock detector's OpenROAD flow script, constraints, timing script and report reader, and the generated leakage include |
+| `benches/` | the loop decks (`wake`, `ripple`, `sleep`), the bias bench, `vco_core.sp`, block benches under `blocks/`, the model bench (`model.py`, decks under `model/`), the lock detector's benches under `lockdet/`, `edges.py` and `ring_cap.py` |
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
 | `crossings/` | the corner crossings, run by `make crossings` outside CI |
 | `tests/` | unit tests of the measurement scripts, their inputs in `cases/`, and planted faults in `faults/` |
-| `doc/` | design review, design notes, and the loop and code tables |
+| `doc/` | the datasheet with its generated tables, plots and their scripts, the design review, design notes, the loop and code tables, the crossings, the model's records and the lock detector |
