@@ -71,17 +71,21 @@ the reference does not give at ss_cold and ff_hot.
      - A real detector curve gives less lock-in range than the triangle.
      - serious
      - Lock-in from the simulated curve, worst starts in the model first.
-     - ``wake`` locks at 1.14, 1.2 and 1.26 GHz at tt (the CI run).
-       The model is not built yet, so the lock-in check on the simulated
-       curve waits for it.
+     - ``wake`` locks at 1.14, 1.2 and 1.26 GHz at tt (the CI run). The
+       model takes the simulated curve (``model`` bench, row
+       ``model_agreement``), and ``make model-sweeps`` runs start errors up
+       to 200 MHz (doc/model.rst). The lock-in from the curve still misses
+       the plan's 99 MHz at tt and ff_hot (``review_lock_in`` in the open
+       list).
    * - R7
      - The flip-flop alone lets a beat alias into three high samples, so
        ready rises before lock.
      - serious
      - Hold-off of 12 to 20 ns in ``level_conv``.
-     - Row ``holdoff_window`` (``holdoff`` bench, bench ``nbias``): 14.2 to
-       18.8 ns over the three corners (the CI run). The beat sweep waits for the lock
-       detector's bench.
+     - Row ``holdoff_window`` (``holdoff`` bench, the ``bias`` cell) in the
+       CI run. Row ``logic_bench``: ``lockdet_bench`` drives beats of 0 to
+       150 MHz through the lock indicator's model, 83, 96, 100 and 117 MHz
+       among them, with the hold-off at 12 and 20 ns (doc/lockdet.rst).
    * - R8
      - A balanced ring starts from rounding after 32 to 40 ns; an unclocked
        latch could read 1.
@@ -184,8 +188,8 @@ named in the README, on the schematic.
    * - C3
      - ``shaper_duty`` read the duty inside the input bias's settling.
      - serious
-     - The duty is read 60 ns after ``en`` (bias and acquisition slots),
-       and the deck says so.
+     - The duty is read 100 ns after ``en``, after the duty loop has
+       settled (design note 12.5), and the deck says so.
      - ``shaper_duty`` in the CI run.
    * - C4
      - The shaper's duty (53.3 % at ss_cold, 55.4 % at ff_hot) and the
@@ -263,9 +267,10 @@ named in the README, on the schematic.
    * - C13
      - The sleep figure left out the lock detector.
      - minor
-     - The sleep deck says so; the routed netlist's leakage comes with the
-       flow.
-     - ``benches/sleep.sp`` title and comment.
+     - The routed netlist's leakage at the fast Liberty corner is drawn
+       in the sleep deck from the flow's generated include.
+     - ``sleep`` prints ``logic_leakage_ua`` beside ``idle_ua``, and
+       ``lockdet_flow`` fails if the routed leakage exceeds the include.
 
 3. Review of the Second Revision
 ================================
@@ -296,7 +301,9 @@ named in the README, on the schematic.
        state, so the hold-off starts at the first good sample; one low
        synchronised sample clears ``ready``.
      - Rows ``no_clock_lock`` (``no_input`` bench, VCO stopped) and
-       ``slip_clears_ready`` (``holdoff`` bench) in the CI run.
+       ``slip_clears_ready`` (``holdoff`` bench) in the CI run, and the
+       single-slip, never-clocked and stuck cases of ``lockdet_bench``
+       (row ``logic_bench``).
    * - V3
      - Replica bias holds I times R but not gm over I, so the crossover
        rises at ss_cold and K falls at ff_hot.
