@@ -22,7 +22,7 @@ XMCQ6    cq_c      cq_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.1
 XMCQ7    cq_c      cq_c      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 40 uA
 XMCQ8    q_good    cq_c      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; sinks 40 uA
 XMCQ9    q_good    en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; parks the output in power-down
-XMCQip   q_bad     q_good    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; drives the discharge gate
+XMCQip   q_bad     q_good    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; buffers q_good
 XMCQin   q_bad     q_good    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; matches XMCQip
 CwCQ     q_good    vss 2f  ; wire estimate
 CwCQb    q_bad     vss 3f  ; wire estimate
@@ -37,7 +37,7 @@ XMCF6    cf_c      cf_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.1
 XMCF7    cf_c      cf_c      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 40 uA
 XMCF8    f_good    cf_c      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; sinks 40 uA
 XMCF9    f_good    en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; parks the output in power-down
-XMCFip   f_bad     f_good    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; drives the discharge gate
+XMCFip   f_bad     f_good    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; buffers f_good
 XMCFin   f_bad     f_good    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; matches XMCFip
 CwCF     f_good    vss 2f  ; wire estimate
 CwCFb    f_bad     vss 3f  ; wire estimate
@@ -45,24 +45,54 @@ CwCFb    f_bad     vss 3f  ; wire estimate
 * ------------------------------------------------------------------------------
 * Hold-off
 * ------------------------------------------------------------------------------
-* A bad sample empties the capacitor at once and a poly resistor from vdd
-* refills it. The output inverter is skewed to trip near vdd less a PMOS
-* threshold, which falls earlier on the RC curve at the slow corner and later
-* at the fast one, so it offsets the corner spread of R times C.
-XMh1     refill    en_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; off in power-down, so XRh draws nothing
-XRh      refill    hold      vss  sky130_fd_pr__res_high_po w=0.35 l=72   ; 75 kohm, 15 to 17 ns with 150 fF
-XCh      hold      vss       sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  ; 150 fF
-XMh4     hold      q_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; empties 150 fF in 0.3 ns
-XMh5     hold      f_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches h4
-XMh6     hold      en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds it empty in power-down
-Cwh      hold      vss       3f  ; wire estimate
+* A bad sample fills the capacitor to vdd at once and a poly resistor empties
+* it towards vss. The comparator trips when it falls below 0.6 of vdd, taken
+* from a poly divider, so the delay is R times C times ln(1/0.6) whatever vdd
+* and the thresholds. The capacitor is the gate of an NMOS, which stays in
+* strong inversion above 0.6 of vdd and does not follow the MIM corner, so
+* only the poly corner and its temperature drift are left.
+XMqr     q_pull_b  q_bad     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the fill gate in 0.1 ns
+XMqs     q_pull_b  q_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMqr
+XMfr     f_pull_b  f_bad     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the fill gate in 0.1 ns
+XMfs     f_pull_b  f_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMfr
+XMh4     hold      q_pull_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; fills 143 fF well inside one bad sample
+XMh5     hold      f_pull_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; matches XMh4
+XMh6     hold      en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds it full in power-down
+XCh      vss       hold      vss       vss  sky130_fd_pr__nfet_01v8 w=6    l=3    ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 143 fF of gate, inverted down to the trip
+XRh      hold      drain     vss  sky130_fd_pr__res_high_po w=0.35 l=175  ; 175 kohm, 12.8 ns to the trip with 143 fF
+XMh1     drain     en        vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; off in power-down, so XRh draws nothing
+Cwh      hold      vss       5f  ; wire estimate
+
+* Trip level
+XMd0     div_top   en_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 1.5 kohm on, l=0.5 leaks little at ff_hot
+XRd1     div_top   div1      vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; 40 kohm unit, 9 uA at tt
+XRd2     div1      trip      vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; same unit
+XRd3     trip      div3      vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; same unit
+XRd4     div3      div4      vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; same unit
+XRd5     div4      vss       vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; same unit
+Cwd      trip      vss       2f  ; wire estimate
+
+* Comparator
+* done rises when hold falls below trip. The NMOS pair keeps 0.3 V across its
+* tail with 0.6 of 1.62 V at the gates.
+XMkt     k_tail    nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 20 uA at 10 uA/um
+XMk1     k_a       trip      k_tail    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; steers 20 uA in 0.2 V
+XMk2     k_b       hold      k_tail    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches XMk1
+XMk3     k_a       k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; diode load
+XMk4     k_b       k_b       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches XMk3
+XMk5     done      k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; sources 20 uA
+XMk6     k_c       k_b       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches XMk5
+XMk7     k_c       k_c       vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; 20 uA
+XMk8     done      k_c       vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; sinks 20 uA
+XMk9     done      en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; parks the output in power-down
+Cwk      done      vss       2f  ; wire estimate
 
 * Output
-XMo1     hold_b    hold      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; strong, holds hold_b high until near vdd-|Vtp|
-XMo2     hold_b    hold      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, a few uA of crowbar on the ramp
-XMo3     lock_mid  hold_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; NOR with en
+XMo1     done_b    done      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; squares done
+XMo2     done_b    done      vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; matches XMo1
+XMo3     lock_mid  done_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; NOR with en
 XMo4     lock_ind  en_b      lock_mid  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; series with o3
-XMo5     lock_ind  hold_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; NOR pull-down
+XMo5     lock_ind  done_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; NOR pull-down
 XMo6     lock_ind  en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; holds lock_ind low in power-down
 Cwo      lock_ind  vss       5f  ; wire estimate
 
