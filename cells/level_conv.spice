@@ -59,32 +59,35 @@ XMh4     hold      q_pull_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.1
 XMh5     hold      f_pull_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; matches XMh4
 XMh6     hold      en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds it full in power-down
 XCh      vss       hold      vss       vss  sky130_fd_pr__nfet_01v8 w=6    l=3    ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 143 fF of gate, inverted down to the trip
-XRh      hold      drain     vss  sky130_fd_pr__res_high_po w=0.35 l=175  ; 175 kohm, 12.8 ns to the trip with 143 fF
+XRh      hold      drain     vss  sky130_fd_pr__res_high_po w=0.35 l=150  ; 150 kohm, 11 ns to the trip with 143 fF
 XMh1     drain     en        vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; off in power-down, so XRh draws nothing
 Cwh      hold      vss       5f  ; wire estimate
 
 * Trip level
 XMd0     div_top   en_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 1.5 kohm on, l=0.5 leaks little at ff_hot
-XRd1     div_top   div1      vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; 40 kohm unit, 9 uA at tt
-XRd2     div1      trip      vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; same unit
-XRd3     trip      div3      vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; same unit
-XRd4     div3      div4      vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; same unit
-XRd5     div4      vss       vss  sky130_fd_pr__res_high_po w=0.35 l=40   ; same unit
+XRd1     div_top   div1      vss  sky130_fd_pr__res_high_po w=0.35 l=80   ; 80 kohm unit, 4.5 uA at tt
+XRd2     div1      trip      vss  sky130_fd_pr__res_high_po w=0.35 l=80   ; same unit
+XRd3     trip      div3      vss  sky130_fd_pr__res_high_po w=0.35 l=80   ; same unit
+XRd4     div3      div4      vss  sky130_fd_pr__res_high_po w=0.35 l=80   ; same unit
+XRd5     div4      vss       vss  sky130_fd_pr__res_high_po w=0.35 l=80   ; same unit
 Cwd      trip      vss       2f  ; wire estimate
 
 * Comparator
 * done rises when hold falls below trip. The NMOS pair keeps 0.3 V across its
-* tail with 0.6 of 1.62 V at the gates.
-XMkt     k_tail    nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 20 uA at 10 uA/um
-XMk1     k_a       trip      k_tail    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; steers 20 uA in 0.2 V
-XMk2     k_b       hold      k_tail    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches XMk1
-XMk3     k_a       k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; diode load
-XMk4     k_b       k_b       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches XMk3
-XMk5     done      k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; sources 20 uA
-XMk6     k_c       k_b       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matches XMk5
-XMk7     k_c       k_c       vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; 20 uA
-XMk8     done      k_c       vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  ; sinks 20 uA
+* tail with 0.6 of 1.62 V at the gates. A bad sample also pulls done down
+* directly, so lock_ind falls without waiting for the comparator.
+XMkt     k_tail    nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 10 uA at 10 uA/um
+XMk1     k_a       trip      k_tail    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; steers 10 uA in 0.2 V
+XMk2     k_b       hold      k_tail    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMk1
+XMk3     k_a       k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode load
+XMk4     k_b       k_b       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMk3
+XMk5     done      k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; sources 10 uA
+XMk6     k_c       k_b       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMk5
+XMk7     k_c       k_c       vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; 10 uA
+XMk8     done      k_c       vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; sinks 10 uA
 XMk9     done      en_b      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; parks the output in power-down
+XMkq     done      q_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; drops lock_ind before the comparator turns
+XMkf     done      f_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; matches XMkq
 Cwk      done      vss       2f  ; wire estimate
 
 * Output
