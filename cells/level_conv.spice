@@ -59,7 +59,7 @@ XMh4     hold      q_pull_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.1
 XMh5     hold      f_pull_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; matches XMh4
 XMh6     hold      en        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds it full in power-down
 XCh      vss       hold      vss       vss  sky130_fd_pr__nfet_01v8 w=6    l=3    ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 143 fF of gate, inverted down to the trip
-XRh      hold      drain     vss  sky130_fd_pr__res_high_po w=0.35 l=150  ; 150 kohm, 11 ns to the trip with 143 fF
+XRh      hold      drain     vss  sky130_fd_pr__res_high_po w=0.35 l=155  ; 155 kohm, centres the hold-off on 16 ns at tt
 XMh1     drain     en        vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; off in power-down, so XRh draws nothing
 Cwh      hold      vss       5f  ; wire estimate
 
@@ -74,11 +74,13 @@ Cwd      trip      vss       2f  ; wire estimate
 
 * Comparator
 * done rises when hold falls below trip. The NMOS pair keeps 0.3 V across its
-* tail with 0.6 of 1.62 V at the gates. A bad sample also pulls done down
-* directly, so lock_ind falls without waiting for the comparator.
+* tail with 0.6 of 1.62 V at the gates. The trip side is twice as wide, which
+* raises the trip by a near-fixed 50 mV, a larger part of a low vdd, and so
+* shortens the slow, low-supply crossings most. A bad sample also pulls done
+* down directly, so lock_ind falls without waiting for the comparator.
 XMkt     k_tail    nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 10 uA at 10 uA/um
-XMk1     k_a       trip      k_tail    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; steers 10 uA in 0.2 V
-XMk2     k_b       hold      k_tail    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMk1
+XMk1     k_a       trip      k_tail    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; twice XMk2, trips 50 mV above trip
+XMk2     k_b       hold      k_tail    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; l=0.5 for 5 mV of random offset
 XMk3     k_a       k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode load
 XMk4     k_b       k_b       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMk3
 XMk5     done      k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; sources 10 uA
