@@ -46,14 +46,14 @@ CwCFb    f_bad     vss 3f  ; wire estimate
 * Hold-off
 * ------------------------------------------------------------------------------
 * A bad sample fills the capacitor to vdd at once and a poly resistor empties
-* it towards vss. The comparator trips when it falls below 0.6 of vdd, taken
-* from a poly divider, so the delay is R times C times ln(1/0.6) whatever vdd
-* and the thresholds. The capacitor is the gate of an NMOS, which stays in
-* strong inversion above 0.6 of vdd and does not follow the MIM corner, so
-* only the poly corner and its temperature drift are left.
-XMqr     q_pull_b  q_bad     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the fill gate in 0.1 ns
+* it towards vss. The comparator trips when it falls to 0.6 of vdd, taken from
+* a poly divider, so the delay is R times C times ln(1/0.6) whatever vdd and
+* the thresholds. The capacitor is the gate of an NMOS, which stays in strong
+* inversion above the trip and does not follow the MIM corner, so the poly
+* corner is the one large term left.
+XMqr     q_pull_b  q_bad     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the 8 um fill gate
 XMqs     q_pull_b  q_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMqr
-XMfr     f_pull_b  f_bad     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the fill gate in 0.1 ns
+XMfr     f_pull_b  f_bad     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the 8 um fill gate
 XMfs     f_pull_b  f_bad     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMfr
 XMh4     hold      q_pull_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; fills 143 fF well inside one bad sample
 XMh5     hold      f_pull_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; matches XMh4
@@ -64,7 +64,7 @@ XMh1     drain     en        vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.1
 Cwh      hold      vss       5f  ; wire estimate
 
 * Trip level
-XMd0     div_top   en_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 1.5 kohm on, l=0.5 leaks little at ff_hot
+XMd0     div_top   en_b      vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; l=0.5 leaks little at ff_hot
 XRd1     div_top   div1      vss  sky130_fd_pr__res_high_po w=0.35 l=80   ; 80 kohm unit, 4.5 uA at tt
 XRd2     div1      trip      vss  sky130_fd_pr__res_high_po w=0.35 l=80   ; same unit
 XRd3     trip      div3      vss  sky130_fd_pr__res_high_po w=0.35 l=80   ; same unit
@@ -79,8 +79,8 @@ Cwd      trip      vss       2f  ; wire estimate
 * shortens the slow, low-supply crossings most. A bad sample also pulls done
 * down directly, so lock_ind falls without waiting for the comparator.
 XMkt     k_tail    nbias     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 10 uA at 10 uA/um
-XMk1     k_a       trip      k_tail    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; twice XMk2, trips 50 mV above trip
-XMk2     k_b       hold      k_tail    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; l=0.5 for 5 mV of random offset
+XMk1     k_a       trip      k_tail    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  ; twice XMk2, raises the trip about 50 mV
+XMk2     k_b       hold      k_tail    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  ; l=0.5 for matching
 XMk3     k_a       k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; diode load
 XMk4     k_b       k_b       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches XMk3
 XMk5     done      k_a       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; sources 10 uA
