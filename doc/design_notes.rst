@@ -247,6 +247,72 @@ bench-clock edge, about 60 % of the time (design review, V2). One low sample
 now clears ``ready``, and the hold-off, at 12 ns or more, always spans at
 least one bench-clock edge (row slip_clears_ready, holdoff bench).
 
+4.7 Hold-off at the crossings
+-----------------------------
+The hold-off of note 4.5 read 15.2, 17.4 and 15.7 ns at tt, ss_cold and
+ff_hot, but 20.5 ns at slow_hot and 11.2 ns at fast_cold, and it drifted from
+13.2 ns at typical_cold to 17.8 ns at typical_hot (first column of the table
+below). Its R times C followed both the poly and the MIM corner, and the trip
+near vdd less a PMOS threshold came later on the ramp as the part warmed. The
+sign-off corners pair slow with cold and fast with hot, where the process
+spread and the drift partly cancel, and the crossings pair them the other way.
+
+A bad sample now fills the capacitor to vdd, and a poly resistor empties it
+towards vss. A comparator ends the hold-off when the capacitor falls to 0.6 of
+vdd, taken from a poly divider, so the delay is R times C times ln(1/0.6)
+whatever vdd and the thresholds. The capacitor is the gate of an NMOS (w=6,
+l=3), which stays in strong inversion above the trip and, unlike a MIM
+capacitor, has no passive corner. The poly corner (a sheet resistance of 277
+to 370 ohm against 325 ohm) is then the one large term left. A CMOS inverter
+was tried as the trip first, in scratch runs that were not kept, but at
+ss_cold both its devices sit near threshold at mid-supply and it lagged the
+ramp by about 2 ns. The divider, the resistor's path to vss and the
+comparator's tail are all off while ``en`` is low.
+
+Three designs were run:
+
+1. 175 kohm, comparator pair w=2 l=0.15 at 20 uA. Long by about 2 ns at
+   every condition.
+2. 150 kohm, comparator current halved, and a bad sample pulls the
+   comparator's output down directly, so ``lock_ind`` falls without waiting
+   for the comparator.
+3. The comparator's trip-side device is twice as wide as the hold side, which
+   raises the trip by about 50 mV (scratch runs of the comparator alone, not
+   kept), a larger part of 1.62 V than of 1.98 V, so the slow, low-supply
+   conditions shorten most. The pair is l=0.5 for matching, and the resistor
+   is 155 kohm.
+
+The table below gives the hold-off in ns. The crossings come from ``signoff
+sim crossings/crossings.toml holdoff --corner slow_hot,fast_cold,fast_hot_low,
+passives_high,passives_low,typical_cold,typical_hot,between_codes --samples 0
+-j 2`` and the corners from ``signoff sim signoff/fatrill.toml holdoff
+--corner tt,ss_cold,ff_hot -j 2``, both at the commit in each column's head.
+The first column is the design of note 4.5.
+
+=============  =======  =======  =======  =======
+Condition      068b7c5  2a85726  620f399  b63a374
+=============  =======  =======  =======  =======
+tt             15.2     18.1     16.1     16.1
+ss_cold        17.4     19.9     17.8     17.8
+ff_hot         15.7     16.8     14.8     14.8
+slow_hot       20.5     20.9     18.6     18.4
+fast_cold      11.2     15.5     13.7     13.9
+fast_hot_low   15.0     16.8     14.9     14.7
+passives_high  18.6     20.4     18.0     18.1
+passives_low   12.3     15.8     14.0     14.0
+typical_cold   13.2     17.5     15.5     15.7
+typical_hot    17.8     18.8     16.7     16.6
+between_codes  14.2     17.2     15.2     15.3
+=============  =======  =======  =======  =======
+
+The third design holds 13.9 to 18.4 ns, with at least 1.6 ns to either limit.
+The rest of the spread is the poly corner (14.0 and 18.1 ns at passives_low
+and passives_high), which the gate capacitor does not follow, and the drift
+from typical_cold to typical_hot is 0.8 ns. At b63a374 the no_input bench read
+0 for every figure at tt, ss_cold and ff_hot, and the sleep bench read 3.31 uA
+at ff_hot (``signoff sim signoff/fatrill.toml no_input --corner
+tt,ss_cold,ff_hot -j 2`` and ``sleep --corner ff_hot``).
+
 5. Loop
 =======
 
