@@ -165,3 +165,13 @@ of the ring, drivers and output loads (sigma 1.8 to 2.8 %, 8.4 ps of split
 per percent) as the part that only a trim or a duty loop on the VCO output
 can take out.
 
+A third attempt put the drivers' poly loads (w=0.69, 2 um2 each) at four
+times their area (w=1.38 l=6.26, and the shared drop resistor likewise),
+with the core from its schematic, in a scratch run of the 16 samples on
+commit 43750f4. The output duty's sigma read 2.19 %, no lower than before,
+and the loop did not lock in 15 of the 16 samples within the run (lock
+time 138 to 199 ns, 222 ps of mean plus three sigma), because the larger
+resistors' capacitance and the schematic core without its drawn wiring
+moved the centre off the code. The attempt shows no gain in the duty
+spread, and the case is left to a trim.
+
