@@ -314,3 +314,71 @@ not rerun after that, nor after the mismatch resizing and the bias cell's
 changes, and the block benches' crossing calls of that run were stopped
 before they finished. slow_hot again failed to lock at every frequency and
 between_codes at 1.26 GHz, as in section 4.
+
+9. Rerun on the Final Circuits
+==============================
+
+The wake call of ``make crossings`` was rerun at commit 43750f4, with the
+VCO core, the detector halves and the output buffer from their merged
+extractions, the bias cell and the lock latch from their schematics, the
+lock detector with its synchronised release, the hold-off of design note
+4.7, and the codes of section 2 (``make crossings CROSSING_JOBS=3``). The
+table below gives its figures. "none" marks a figure that the run could not
+give.
+
+==============================  =========  =========  ============  =============  ============  ============  ===========  =============
+Figure                          slow_hot   fast_cold  fast_hot_low  passives_high  passives_low  typical_cold  typical_hot  between_codes
+==============================  =========  =========  ============  =============  ============  ============  ===========  =============
+Locked, 1.14 GHz                0          1          1             1              1             1             1            1
+Ready (ns), 1.14 GHz            none       83.0       173.0         93.0           163.1         93.0          93.0         83.0
+Settling (ps), 1.14 GHz         none       1.9        0.6           1.0            0.2           4.0           0.9          3.3
+Static error (ps), 1.14 GHz     78.6       2.0        -2.4          3.2            -1.7          1.2           2.9          6.0
+Swing (mV), 1.14 GHz            403        931        418           647            727           793           587          700
+Overshoot (%), 1.14 GHz         728.5      22.7       16.5          13.5           14.2          21.3          11.8         15.1
+Control CM low (V), 1.14 GHz    1.09       1.39       0.98          1.30           1.10          1.29          1.20         1.20
+Locked, 1.2 GHz                 0          1          1             1              1             1             1            1
+Ready (ns), 1.2 GHz             none       83.0       83.0          93.1           103.0         93.1          83.0         93.1
+Settling (ps), 1.2 GHz          none       1.8        0.9           8.4            0.9           3.0           3.0          4.1
+Static error (ps), 1.2 GHz      -9.4       3.1        4.6           5.3            0.8           2.6           6.4          8.1
+Swing (mV), 1.2 GHz             409        918        391           614            699           769           554          671
+Overshoot (%), 1.2 GHz          723.0      24.7       16.5          13.0           14.1          22.9          12.0         15.0
+Control CM low (V), 1.2 GHz     1.09       1.39       0.98          1.30           1.10          1.29          1.20         1.20
+Locked, 1.26 GHz                0          1          0             1              1             1             0            0
+Ready (ns), 1.26 GHz            none       83.1       none          143.0          83.1          83.1          none         none
+Settling (ps), 1.26 GHz         none       0.9        none          7.1            1.1           0.6           none         none
+Static error (ps), 1.26 GHz     -26.1      4.1        107.6         9.1            2.9           3.6           49.4         51.3
+Swing (mV), 1.26 GHz            409        904        393           581            670           744           587          728
+Overshoot (%), 1.26 GHz         592.0      26.7       449.7         12.7           13.8          23.4          576.0        488.6
+Control CM low (V), 1.26 GHz    1.09       1.39       0.98          1.30           1.10          1.29          1.20         1.20
+==============================  =========  =========  ============  =============  ============  ============  ===========  =============
+
+Every crossing but slow_hot locks at 1.2 GHz, and fast_cold,
+passives_high, passives_low and typical_cold lock at all three frequencies.
+The free-running centre at each crossing's own temperature and the loop's
+crossover come from the same target's ``vco_free`` and ``loop_ac`` calls
+at that commit. The cases below fail.
+
+1. slow_hot locks at none of the three frequencies (it locked at 1.14 GHz
+   in section 4), so every wake row fails there. Its code centres
+   1.065 GHz at 85 C, so the start error is 75, 135 and 195 MHz, against a
+   crossover of 44.9 MHz (K 2.50 GHz/rad), the lowest of the crossings.
+
+2. between_codes, typical_hot and fast_hot_low do not lock at 1.26 GHz.
+   Their centres are 1.092, 1.140 and 1.193 GHz, so they start 168, 120 and
+   67 MHz off, against crossovers of 70.3, 58.2 and 43.9 MHz. This is the
+   limit of case 2 of section 5, met by more parts once the temperature and
+   the low supply move the centre.
+
+3. fast_hot_low raises ``ready`` at 173 ns at 1.14 GHz (53 MHz of start
+   error at its 43.9 MHz crossover) and passives_low at 163 ns (centre
+   1.269 GHz, 129 MHz of start error), over the 150 ns of ``ready_time``,
+   after acquiring by slipping cycles. fast_hot_low's control common mode
+   falls to 0.98 V at wake, under the 1.0 V of ``control_cm_wake``.
+
+4. The step overshoot at fast_cold is 24.7 % at 1.2 GHz and 26.7 % at
+   1.26 GHz, over the 25 % of ``loop_step`` at the top of the range
+   (case 3), with a crossover of 131.5 MHz at 58.6 degrees. typical_cold
+   now reads 23.4 % at most (113.7 MHz, 60.8 degrees).
+
+The hold-off meets its window at every crossing (13.9 to 18.4 ns, design
+note 4.7), so case 4 of section 5 is mended.
