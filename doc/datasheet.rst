@@ -279,37 +279,41 @@ between_codes   0.443 toward ff     1.80        27         0.443 toward    0
                                                            low
 ==============  ==================  ==========  =========  ==============  ====
 
-The results below come from ``make crossings`` at commit 17af6fa on the
-schematic with the 0.6 V input, and the hold-off from the ``holdoff`` bench
-at commit b6f56af (Fatrill Corner Crossings, section 4). Ready, static error
-and overshoot are the worst over the input frequencies at which the part
-locked, and "(out)" marks a figure outside its limit.
+The results below come from ``make crossings CROSSING_JOBS=3`` at commit
+43750f4, with the VCO core, the detector halves and the output buffer
+extracted, and the 0.6 V input (Fatrill Corner Crossings, section 9). The
+hold-off comes from the ``holdoff`` bench at commit b63a374, whose lock
+indicator is the one at commit 43750f4 (design note 4.7). Ready, static error and overshoot are the worst over the input
+frequencies at which the part locked, and "(out)" marks a figure outside
+its limit.
 
-==============  ========================  ==========  ===========  ==========  ===========
-Crossing        Locks at 1.14, 1.2,       Ready (ns)  Static (ps)  Overshoot   Hold-off
-                1.26 GHz                                           (%)         (ns)
-==============  ========================  ==========  ===========  ==========  ===========
-slow_hot        yes, no, no               93.0        2.9          8.7         20.5 (out)
-fast_cold       yes, yes, yes             83.0        -2.3         27.9 (out)  11.2 (out)
-fast_hot_low    yes, yes, yes             143.0       7.1          17.0        15.0
-passives_high   yes, yes, yes             103.0       3.7          23.4        18.6
-passives_low    yes, yes, yes             93.0        -3.0         18.0        12.3
-typical_cold    yes, yes, yes             93.0        -2.9         27.2 (out)  13.3
-typical_hot     yes, yes, yes             123.0       5.7          15.0        17.8
-between_codes   yes, yes, no              113.0       6.5          20.7        14.2
-==============  ========================  ==========  ===========  ==========  ===========
+==============  ========================  ===========  ===========  ===========  ===========
+Crossing        Locks at 1.14, 1.2,       Ready (ns)   Static (ps)  Overshoot    Hold-off
+                1.26 GHz                                            (%)          (ns)
+==============  ========================  ===========  ===========  ===========  ===========
+slow_hot        no, no, no                none         none         none         18.4
+fast_cold       yes, yes, yes             83.1         4.1          26.7 (out)   13.9
+fast_hot_low    yes, yes, no              173.0 (out)  4.6          16.5         14.7
+passives_high   yes, yes, yes             143.0        9.1          13.5         18.1
+passives_low    yes, yes, yes             163.1 (out)  2.9          14.2         14.0
+typical_cold    yes, yes, yes             93.1         3.6          23.4         15.7
+typical_hot     yes, yes, no              93.0         6.4          12.0         16.6
+between_codes   yes, yes, no              93.1         8.1          15.1         15.3
+==============  ========================  ===========  ===========  ===========  ===========
 
-Four cases fail. The slow and hot part runs 5.1 % slow at 27 C, where its
-code is chosen, and 4.7 % slower at 85 C, so its start error exceeds its
-55 MHz lock-in. The part between codes starts 192 MHz off at 1.26 GHz
-against 81 MHz of lock-in. At -40 C every gain rises and the crossover
-reaches 115 to 130 MHz, which lifts the step overshoot above 25 %. The
-hold-off drifts with temperature on top of its process spread. A rerun of
-the wake call on the drawn core at commit 5928db4, with the drawn lock
-latch that the loop benches no longer use, gave the same two lock failures
-(Fatrill Corner Crossings, section 7). The crossings have not been rerun
-since the mismatch resizing and the bias changes. Every case stands open in
-section 15.
+Every case that fails is a start error beyond the loop's lock-in or a
+crossover too high at -40 C. The slow and hot part centres 1.065 GHz at
+85 C with the lowest crossover (44.9 MHz), so it locks at none of the three
+frequencies. The part between codes, the typical part at 85 C and the fast
+part at 1.62 V and 85 C start 67 to 168 MHz off at 1.26 GHz and do not
+lock there, and the fast part at 1.62 V and the part with low passives
+acquire at 1.14 GHz by slipping cycles and raise ``ready`` at 173 and
+163 ns. At -40 C every gain rises, and fast_cold's crossover of 131 MHz
+lifts its step overshoot to 26.7 % at 1.26 GHz. fast_hot_low's control
+common mode falls to 0.98 V at wake, under the 1.0 V of the sign-off row.
+The frequency-aided acquisition that the architecture names for these
+cases is not built. The hold-off now holds its window at every crossing.
+Every case stands open in section 15.
 
 10. Mismatch
 ============
