@@ -380,5 +380,13 @@ at that commit. The cases below fail.
    (case 3), with a crossover of 131.5 MHz at 58.6 degrees. typical_cold
    now reads 23.4 % at most (113.7 MHz, 60.8 degrees).
 
-The hold-off meets its window at every crossing (13.9 to 18.4 ns, design
-note 4.7), so case 4 of section 5 is mended.
+The block calls of the same target ran at every crossing this time. Every
+block row they feed is met there: reference start-up 30.0 to 38.0 ns,
+current 16.0 uA or more and loop margin 49.8 degrees or more (``bias``),
+hold-off 13.9 to 18.4 ns with the slip clearing ``ready`` (``holdoff``), no
+``ready`` with a stuck input and no ``lock_ind`` with the VCO stopped
+(``no_input``), filter zero 6.3 to 10.7 MHz (``pd_curve``), and shaped duty
+error 0.21 % at most with 50.9 degrees or more of duty-loop margin
+(``shaper_duty`` at 50 % input duty). Case 4 of section 5 is therefore
+mended. The runs of section 6 that are still not made are the rail-to-rail
+wake, ``ripple``, ``sleep`` and mismatch at the crossings.
