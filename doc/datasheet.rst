@@ -166,9 +166,12 @@ Supply current, ``en`` low                                3.09   uA    ff_hot
 Largest voltage across two terminals of an input device   1.927  V     ff_hot
 ========================================================  =====  ====  ======
 
-The lock detector runs as RTL in the loop benches, so its leakage is not in
-the supply current above. It will be added from the routed netlist once the
-lock detector's flow gives it (section 12).
+The lock detector runs as RTL in the loop benches. The sleep bench draws
+the leakage of its routed netlist (0.21 uA, from the fast Liberty file
+``sky130_fd_sc_hd__ff_100C_1v95``, the nearest to ff_hot) as a current from
+vdd, so the supply current above includes it, and prints it as
+``logic_leakage_ua``. The flow bench fails if the routed leakage rises above
+that figure.
 
 7. Coarse Code
 ==============
@@ -330,22 +333,34 @@ Static error, mean plus three sigma (stretch)  -15 to 15 ps  55.1 ps (missed)
 
 The stretch row gates nothing and is missed. Runs with the mismatch left on
 in one group of devices at a time (Fatrill Loop Figures, section 3) place
-the spread in the detector halves (sigma near 9 ps on the mean of both
-edges) and in the output duty of the VCO's ring and drivers (sigma 1.8 %).
-The shaper's duty-sense pair and the VCO's output loads have been enlarged,
-and the detector halves and the ring are not yet resized.
+the spread in the output duty of the VCO's ring, drivers and output loads
+(sigma 1.8 to 2.8 %, which splits the rising and falling errors by 8.4 ps
+per percent) and in the detector halves. Three attempts were made: the
+shaper's duty-sense pair and the VCO's output loads were enlarged (53.0 ps),
+the detector's pairs at four times the area (69.6 ps, with a lower output
+swing) and the drivers' loads at four times the area (no lower duty
+spread). The static error under mismatch is left to a trim or a duty loop
+on the VCO output, which the architecture does not yet hold.
 
 11. Model Agreement
 ===================
 
-A real-number SystemVerilog model of the loop, run in Verilator, takes the
-VCO gain, the detector curve, the filter, the amplifier and the start time
-from block simulations at the same corner, and its wake-to-lock time is held
-within 25 % of the transistor wake (row ``model_agreement`` of section 5).
-In the run named there the row is not measured, because the model bench is
-not built yet, and the model's curves are not shown. When it runs, its
-folder holds the transistor and model wakes and the detector curve, from
-which ``make datasheet-plots`` draws figures 1 and 2.
+A real-number SystemVerilog model of the loop (``model/fatrill_model.sv``),
+run in Verilator with a 10 ps step, takes the detector curve, the filter,
+the amplifier's gain, pole and limit, the VCO's centre, Kvco and control
+pole, the start of the bias, the shaped input and the ring, and the
+hold-off from block simulations at the same corner, and runs the lock
+detector's RTL itself. The ``model`` bench then compares its wake-to-lock
+time with one transistor wake of the whole macro (row ``model_agreement``,
+at most 25 %). The figures of the run named in section 5 are below.
+
+FINALMODELTABLE
+
+The model's step overshoot reads about half the transistors', and it has no
+limit on the VCO's fine range, so its pull-in beyond 90 MHz of start error
+is optimistic (Fatrill Loop Model, sections 3 and 5). Its long sweeps of
+start error, beat frequency and phase response are recorded in that
+document.
 
 12. Lock Detector Logic
 =======================
@@ -364,12 +379,21 @@ Reset                  asynchronous, by ``en`` low, because ``clk_bench`` may be
                        held while powered down
 =====================  =========================================================
 
-The logic rows of section 5 hold the figures of its self-checking bench
-(failed checks), its reset test in Icarus (unknown outputs) and its OpenROAD
-flow (route violations, setup slack at the slow corner and hold slack at the
-fast corner, each with a 5 % derate). In the run named there they are not
-measured, because the bench, the reset test and the flow are not built yet,
-and the leakage of the routed netlist is not known either. In the loop
+``en`` low resets every register at once, and its release passes two
+flip-flops on ``clk_bench`` first, so the release never meets a clock edge
+unsynchronised. The logic rows of section 5 hold the figures of its
+self-checking bench (``lockdet_bench``: a lock, a single slip after
+``ready``, beats of 0 to 150 MHz with 83, 96, 100 and 117 MHz among them,
+stuck and never-clocked indicators, ``en`` toggled mid-count and a held
+bench clock, each with the hold-off at 12 and at 20 ns), its reset test in
+Icarus (unknown outputs after reset, with the clock running and held), and
+its sky130hd OpenROAD flow (route violations, setup slack at the slow
+Liberty files and hold slack at the fast ones, each with a 5 % derate, one
+file loaded at a time). Beats up to 14 MHz keep the phase inside the latch's
+window for longer than the hold-off and the three samples, so ``ready`` can
+rise during one and is cleared by the next slip. The detector cannot tell a
+``lock_ind`` stuck high from lock. The flow and its figures are described in
+the Fatrill Lock Detector document (``doc/lockdet.rst``). In the loop
 benches the detector runs as its RTL under ngspice's d_cosim with Icarus.
 
 13. Jitter
