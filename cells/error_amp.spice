@@ -19,8 +19,8 @@ XRtg  nbias tgate vss   sky130_fd_pr__res_high_po w=0.35 l=19  $ 20 kohm, holds 
 * the VCO's control pair and its tails stay saturated at ss_cold.
 XRp   vdd   out_p vss   sky130_fd_pr__res_high_po w=1 l=17.92  $ 6.2 kohm, gain 10
 XRn   vdd   out_n vss   sky130_fd_pr__res_high_po w=1 l=17.92  $ 6.2 kohm, gain 10
-XMb1  out_p pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=17.7 l=0.25 ad=5.13 as=5.13 pd=36.0 ps=36.0  $ 64 uA, 3.2 x reference
-XMb2  out_n pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=17.7 l=0.25 ad=5.13 as=5.13 pd=36.0 ps=36.0  $ 64 uA, 3.2 x reference
+XMb1  out_p pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=19.9 l=0.25 ad=5.77 as=5.77 pd=40.4 ps=40.4  $ 72 uA, 3.6 x reference, keeps the outputs above 1 V at 1.62 V
+XMb2  out_n pgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=19.9 l=0.25 ad=5.77 as=5.77 pd=40.4 ps=40.4  $ 72 uA, 3.6 x reference, matches XMb1
 
 * ------------------------------------------------------------------------------
 * PMOS reference
