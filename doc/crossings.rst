@@ -558,6 +558,14 @@ at that commit. The cases below fail.
    (case 3), with a crossover of 131.5 MHz at 58.6 degrees. typical_cold
    now reads 23.4 % at most (113.7 MHz, 60.8 degrees).
 
+After this rerun the error amplifier's PMOS sources were raised to lift
+the control common mode (design note 5.12). fast_hot_low alone was rerun
+with that change (``signoff sim crossings/crossings.toml wake --corner
+fast_hot_low --samples 0 --at fref=1.14e9,1.2e9,1.26e9 --at full=0``): its
+lowest control common mode is 1.021 V, it still does not lock at
+1.26 GHz, and ``ready`` comes at 183 ns at 1.14 GHz and 83 ns at 1.2 GHz.
+The other crossings were not rerun with it.
+
 The block calls of the same target ran at every crossing this time. Every
 block row they feed is met there: reference start-up 30.0 to 38.0 ns,
 current 16.0 uA or more and loop margin 49.8 degrees or more (``bias``),

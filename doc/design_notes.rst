@@ -409,6 +409,21 @@ lowest common mode through wake is now 1.243 V at tt, 1.083 V at ss_cold
 at tt and ff_hot (wake bench at 1.2 GHz, schematic amplifier with the
 extracted core).
 
+5.12 Control common mode at low supply
+--------------------------------------
+At the fast_hot_low crossing (ff, 1.62 V, 85 C) the lowest control common
+mode through wake read 0.98 V against the 1.0 V of ``control_cm_wake``
+(make crossings at commit 43750f4), because at 1.62 V the load resistors
+drop the pair current less the PMOS sources' share from a low rail. The
+sources now carry 3.6 times their reference instead of 3.2 (w=19.9), which
+lifts the output by about 50 mV. ``amp_ac`` reads an output common mode of
+1.352, 1.173 and 1.516 V at tt, ss_cold and ff_hot (gain 10.0, 11.3 and
+9.05, pole 756, 649 and 918 MHz, control pair drain-source 0.191 V at
+ss_cold), and the wake bench's lowest common mode is 1.021 V at
+fast_hot_low and 1.11 V or more at the sign-off corners, where every wake
+row holds at 1.14, 1.2 and 1.26 GHz and ``ripple_tie`` reads 17.1 ps at
+ss_cold (scratch runs on commit 146802b with the change).
+
 6. Layout of the VCO Core
 =========================
 
