@@ -184,27 +184,28 @@ its free-running frequency at 27 C, as the code whose centre lies nearest
 
 The free-running frequency at the centre of the fine control is given below
 for each code at each sign-off corner, with the corner's own code marked by
-an asterisk. The figures come from ``signoff sim signoff/fatrill.toml
-vco_free --corner tt,ss_cold,ff_hot -j 1`` at commit 8c8ca80, with the VCO
-core, the detector halves and the output buffer extracted and the bias cell,
-amplifier and lock latch from their schematics.
+an asterisk. The figures come from ``make datasheet-runs`` (``signoff sim
+signoff/fatrill.toml vco_free --corner tt,ss_cold,ff_hot -j 2``) at commit
+537ae20, with the VCO core, the detector halves and the output buffer
+extracted and the bias cell, amplifier and lock latch from their
+schematics.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          ss_cold     ff_hot
 =====================================  ==========  ==========  ==========
-Code 0 (GHz)                           0.9800      0.8223      1.1982 *
-Code 1 (GHz)                           1.2017 *    1.0183      1.4531
-Code 2 (GHz)                           1.3002      1.1103      1.5616
-Code 3 (GHz)                           1.4013      1.2047 *    1.6695
-Fine range at own code, low (GHz)      0.7366      0.8201      0.7544
-Fine range at own code, high (GHz)     1.9276      1.8525      1.8340
-Tuning gain Kvco (MHz/V)               529.9       568.7       487.9
-VCO control pole (MHz)                 1341        1387        1294
+Code 0 (GHz)                           0.9789      0.8204      1.1972 *
+Code 1 (GHz)                           1.2004 *    1.0161      1.4519
+Code 2 (GHz)                           1.2989      1.1080      1.5604
+Code 3 (GHz)                           1.3998      1.2022 *    1.6683
+Fine range at own code, low (GHz)      0.7396      0.8201      0.7609
+Fine range at own code, high (GHz)     1.9142      1.8526      1.8189
+Tuning gain Kvco (MHz/V)               524.4       552.0       483.9
+VCO control pole (MHz)                 1335        1399        1285
 Start after ``en``, 90 % swing (ns)    22.4        28.2        17.9
 =====================================  ==========  ==========  ==========
 
-Each sign-off corner's own code centres 1.2 GHz within 0.4 %. The step from
-code 0 to code 1 is 21.3 to 23.8 %, and the later steps are 6.9 to 9.0 %.
+Each sign-off corner's own code centres 1.2 GHz within 0.3 %. The step from
+code 0 to code 1 is 21.3 to 23.9 %, and the later steps are 6.9 to 9.0 %.
 A part that falls between codes 0 and 1 starts further from the input than
 the loop's lock-in range (section 9).
 
@@ -313,7 +314,10 @@ lock there, and the fast part at 1.62 V and the part with low passives
 acquire at 1.14 GHz by slipping cycles and raise ``ready`` at 173 and
 163 ns. At -40 C every gain rises, and fast_cold's crossover of 131 MHz
 lifts its step overshoot to 26.7 % at 1.26 GHz. fast_hot_low's control
-common mode falls to 0.98 V at wake, under the 1.0 V of the sign-off row.
+common mode fell to 0.98 V at wake there, under the 1.0 V of the sign-off
+row. The amplifier's PMOS sources were then raised (design note 5.12), and a
+rerun of that crossing alone reads 1.021 V, with ``ready`` at 183 ns at
+1.14 GHz and still no lock at 1.26 GHz.
 The frequency-aided acquisition that the architecture names for these
 cases is not built. The hold-off now holds its window at every crossing.
 Every case stands open in section 15.
@@ -429,8 +433,7 @@ The detector curve (figure 2) is drawn from the model bench's
 
    Figure 3. Free-running frequency of each coarse code at the three
    sign-off corners, with the fine range at each corner's own code. Run:
-   ``signoff sim signoff/fatrill.toml vco_free --corner tt,ss_cold,ff_hot``
-   at commit 8c8ca80 (section 7).
+   ``make datasheet-runs`` at commit 537ae20 (section 7).
 
 .. figure:: vco_core_layout.png
 

@@ -49,16 +49,19 @@ The macro has the ports below.
 
 The table below is `build/signoff/fatrill/spec/table.md` of `signoff run
 signoff/fatrill.toml`, as run by `bash .ci/run` in a clean clone of commit
-26af92f on 2026-12-22 (23.7 minutes on 8 cores, exit 0). The VCO core, the
+537ae20 on 2026-12-22 (15.4 minutes on 8 cores, exit 0). The VCO core, the
 detector halves and the output buffer are simulated from their merged
 extractions, the other blocks from their schematics; signoff marks each row
-"on the schematic" because some blocks of its bench are not drawn. Every
-locked row is met at tt, ss_cold and ff_hot, except the model and the lock
-detector's logic rows, which are not built yet, and the stretch row for the
-static error under mismatch. `signoff run signoff/fatrill.toml` ended
-SIGNOFF OPEN (every failure is a row of `signoff/pending`) and `signoff run
-signoff/vco_core.toml` ended SIGNOFF PASS in the same run. Open items stand
-in `signoff/pending` with their reasons.
+"on the schematic" because some blocks of its bench are not drawn. The
+model row compares the Verilator model with a transistor wake, and the
+lock detector's rows come from its RTL in Icarus and its routed netlist.
+Every locked row is met at tt, ss_cold and ff_hot, and the only miss is
+the stretch row for the static error under mismatch, which gates nothing.
+`signoff run signoff/fatrill.toml` and `signoff run signoff/vco_core.toml`
+both ended SIGNOFF PASS in the same run. The items still open outside the
+sign-off rows (the corner crossings, the drawn bias cell and lock latch in
+the loop, and the stretch row) stand in `signoff/pending` with their
+attempts and best figures, and in section 15 of the datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,53 +69,55 @@ in `signoff/pending` with their reasons.
 | Locks from enable at 1.2 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Locks from enable at 1.14 and 1.26 GHz, with the corner's coarse code | at least 1 | 1 |  | tt fref=1140000000.0 | 1 | 1 | met on the schematic |
 | Ready after enable | at most 150 | 83.041 | ns | tt | 73.041 | 83.041 | met on the schematic |
-| Phase error after ready, from its final value | at most 30 | 1.7574 | ps | ss_cold | 0.16885 | 1.7574 | met on the schematic |
-| Static phase error from quadrature, untrimmed | at least -15, at most 15 | 4.7935 | ps | ff_hot | 1.7395 | 4.7935 | met on the schematic |
-| Static phase error from quadrature at 1.14 and 1.26 GHz, untrimmed | at least -15, at most 15 | 7.2412 | ps | ff_hot fref=1260000000.0 | -2.0036 | 7.2412 | met on the schematic |
-| Output swing, peak-to-peak differential, 100 fF per side | at least 300 | 581.96 | mV | ss_cold | 581.96 | 742.42 | met on the schematic |
-| Supply power, locked | at most 18 | 12.707 | mW | tt | 12.707 | 12.707 | met on the schematic |
-| Output TIE against the input for 80 ns after ready, 30 mV 25 MHz supply ripple | at most 20 | 16.087 | ps | ss_cold | 11.099 | 16.087 | met on the schematic |
-| Supply current powered down, bench clock held | at most 5 | 3.0928 | uA | ff_hot | 3.0928 | 3.0928 | met on the schematic |
-| Output phase overshoot after an input phase step, locked | at most 25 | 14.03 | % | ff_hot | 12.944 | 14.03 | met on the schematic |
+| Phase error after ready, from its final value | at most 30 | 1.3922 | ps | ss_cold | 0.13478 | 1.3922 | met on the schematic |
+| Static phase error from quadrature, untrimmed | at least -15, at most 15 | 4.8343 | ps | ff_hot | 1.7928 | 4.8343 | met on the schematic |
+| Static phase error from quadrature at 1.14 and 1.26 GHz, untrimmed | at least -15, at most 15 | 7.3359 | ps | ff_hot fref=1260000000.0 | -2.0474 | 7.3359 | met on the schematic |
+| Output swing, peak-to-peak differential, 100 fF per side | at least 300 | 581.5 | mV | ss_cold | 581.5 | 742.41 | met on the schematic |
+| Supply power, locked | at most 18 | 12.734 | mW | tt | 12.734 | 12.734 | met on the schematic |
+| Output TIE against the input for 80 ns after ready, 30 mV 25 MHz supply ripple | at most 20 | 17.125 | ps | ss_cold | 11.083 | 17.125 | met on the schematic |
+| Supply current powered down, bench clock held | at most 5 | 3.5174 | uA | ff_hot | 3.5174 | 3.5174 | met on the schematic |
+| Output phase overshoot after an input phase step, locked | at most 25 | 13.937 | % | ff_hot | 12.187 | 13.937 | met on the schematic |
 | Reference start-up, after enable and after a supply ramp | at most 50 | 37.96 | ns | ss_cold | 30.86 | 37.96 | met on the schematic |
 | Reference current after start-up, clear of the zero state | at least 5 | 16.557 | uA | ss_cold | 16.557 | 24.772 | met on the schematic |
 | Phase margin of the swing-control loop that sets the tail bias | at least 45 | 55.137 | deg | ff_hot | 55.137 | 63.915 | met on the schematic |
 | Phase margin of the shaper's duty loop | at least 45 | 52.844 | deg | ss_cold | 52.844 | 60.738 | met on the schematic |
-| Ready after enable, every mismatch sample | at most 150 | 113.04 | ns | tt sample 9 | 73.041 | 113.04 | met on the schematic |
-| Static phase error under mismatch, mean and three sigma, untrimmed | at least -15, at most 15 | 55.05 | ps | tt, 3sigma of 16 samples | -47.809 | 55.05 | missed on the schematic (stretch) |
-| Model wake-to-lock time against the transistors | at most 25 |  | % |  |  |  | not measured |
-| Lock detector bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Lock detector reset test, unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Lock detector routed, violations | at most 0 |  |  |  |  |  | not measured |
-| Lock detector setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Lock detector hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| lock_ind returns high 12 to 20 ns after one bad sample | at least 12, at most 20 | 17.404 | ns | ss_cold | 15.226 | 17.404 | met on the schematic |
+| Ready after enable, every mismatch sample | at most 150 | 123.04 | ns | tt sample 9 | 83.041 | 123.04 | met on the schematic |
+| Static phase error under mismatch, mean and three sigma, untrimmed | at least -15, at most 15 | 55.073 | ps | tt, 3sigma of 16 samples | -47.763 | 55.073 | missed on the schematic (stretch) |
+| Model wake-to-lock time against the transistors | at most 25 | 3.3914 | % | ff_hot | 0.061907 | 3.3914 | met on the schematic |
+| Lock detector bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Lock detector reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Lock detector routed, violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Lock detector setup slack, slow corner, 5% derate | at least 0 | 6.0254 | ns | tt | 6.0254 | 6.0254 | met |
+| Lock detector hold slack, fast corner, 5% derate | at least 0 | 0.1471 | ns | tt | 0.1471 | 0.1471 | met |
+| lock_ind returns high 12 to 20 ns after one bad sample | at least 12, at most 20 | 17.812 | ns | ss_cold | 14.762 | 17.812 | met on the schematic |
 | No ready while the shaped input is stuck high and the VCO runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No ready while the shaped input is stuck low and the VCO runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Largest voltage across two terminals of an input-path device, powered down, rail-to-rail input | at most 1.98 | 1.9267 | V | ff_hot | 1.5275 | 1.9267 | met on the schematic |
 | Largest voltage across two terminals of an input-path device, through wake, rail-to-rail input | at most 1.98 | 1.9268 | V | ff_hot full=1 | 1.5276 | 1.9268 | met on the schematic |
-| Lowest control common mode of the VCO from enable to the input step | at least 1 | 1.0809 | V | ss_cold | 1.0809 | 1.2919 | met on the schematic |
+| Lowest control common mode of the VCO from enable to the input step | at least 1 | 1.1117 | V | ss_cold | 1.1117 | 1.3334 | met on the schematic |
 | Shaped duty error from 50 %, input duty 45 to 55 %, 0.6 V and rail-to-rail inputs | at most 0.5 | 0.4764 | % | ss_cold duty=45 full=1 probe=0 | 0.012 | 0.4764 | met on the schematic |
 | lock_ind stays low while the VCO is stopped and the shaped input runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | One bad sample after ready clears ready | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-
-The CI run before it, of commit 86f8af8, missed `ripple_tie` (21.9 ps at
-ss_cold) and `no_clock_lock` (1 at tt); the bias kick's sizes set both, and
-were taken back (design notes, section 13).
+| Lead-lag filter zero near 8 MHz, so the slow tail fades before ready | at least 5, at most 13 | 6.655 | MHz | ss_cold | 6.655 | 10.176 | met on the schematic |
 
 The drawn cells' own configuration (`signoff/vco_core.toml`) holds the VCO
 core, the bias cell, the detector half, the lock latch and the output
-buffer, each drawn by its script under `layout/`. Their DRC in Magic and
-KLayout, LVS and extraction pass, the ring outputs carry 43.5 to 43.8 fF of
-wiring each, and the edge-spread row is met with every cell of its bench
-drawn (2.98 to 4.02 ps, `signoff run signoff/vco_core.toml` at commit
-fd8e2af). The loop benches simulate the core, the detector halves and the
-output buffer from their extractions, with parallel fingers merged by
+buffer, each drawn by its script under `layout/`. In the same CI run their
+DRC in Magic and KLayout, LVS and extraction passed, and its rows read as
+below.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Spread of consecutive output periods over a ring cycle, extracted | at most 5 | 3.97 | ps | ss_cold | 3.03 | 3.97 | met |
+| Wiring capacitance of the six ring outputs, largest over smallest, extracted | at most 2 | 0.84759 | % | tt | 0.84759 | 0.84759 | met |
+
+The loop benches simulate the core, the detector halves and the output
+buffer from their extractions, with parallel fingers merged by
 `layout/merge_fingers.py`; the bias cell and the lock latch are still
-simulated from their schematics, because with their extractions in the loop
-`ready` failed to rise in some runs (`signoff/pending`, design notes 10.4
-and 11.5). The loop and code tables and the mismatch study are in
-doc/loop.rst and the corner crossings in doc/crossings.rst.
+simulated from their schematics (`signoff/pending`, design notes 10.5 and
+11.6). The loop and code tables and the mismatch study are in doc/loop.rst,
+the corner crossings in doc/crossings.rst, the model's records in
+doc/model.rst and the lock detector in doc/lockdet.rst.
 
 ## 3. Getting Started
 
