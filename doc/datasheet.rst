@@ -30,16 +30,16 @@ The main features are listed below.
 * 1.14 to 1.26 GHz input, 0.6 V peak-to-peak up to rail to rail, AC-coupled
   inside, 45 to 55 % duty.
 * Ready within 150 ns of enable at every sign-off corner (83.0 ns worst).
-* Static phase error within 15 ps of quadrature, untrimmed (7.2 ps worst).
+* Static phase error within 15 ps of quadrature, untrimmed (7.3 ps worst).
 * Output TIE under 20 ps peak-to-peak with 30 mV of 25 MHz supply ripple
-  (16.1 ps worst).
-* 12.7 mW locked at the typical corner, 3.1 uA powered down at the fast
+  (17.1 ps worst).
+* 12.7 mW locked at the typical corner, 3.5 uA powered down at the fast
   corner, hot.
 * Every CML current set by a swing-regulated bias, so swings and loop gain
   follow the poly resistors rather than the MOS corner.
 * Four coarse VCO ranges chosen once per part.
 
-The figures above are the worst of the CI run of commit 26af92f over its
+The figures above are the worst of the CI run of commit 537ae20 over its
 three corners (section 5).
 
 2. Block Diagram
@@ -156,7 +156,7 @@ detector is reset asynchronously, so ``ready`` is low even with
 ``clk_in`` keeps the coupled node inside the rails. Because the filter holds
 no differential charge, the VCO wakes at the centre of its fine range.
 
-The power-down figures of the CI run of commit 26af92f are listed below,
+The power-down figures of the CI run of commit 537ae20 are listed below,
 with ``clk_bench`` held and ``clk_in`` running rail to rail.
 
 ========================================================  =====  ====  ======
@@ -232,32 +232,32 @@ below. The rows marked RTL are counts of bench-clock periods in
 ===========================================  ===============  ===============================
 Stage                                        Figure           Source
 ===========================================  ===============  ===============================
-Reference start-up, to 90 % of tail current  30.9 to 38.0 ns  ``bias`` row, CI run of 26af92f
+Reference start-up, to 90 % of tail current  30.9 to 38.0 ns  ``bias`` row, CI run of 537ae20
 VCO start, to 90 % of its swing              17.9 to 28.2 ns  ``vco_free``, section 7
 Phase within 30 ps of its final value        27.2 ns at tt    ``wake`` at tt (see below)
-Hold-off after the last bad sample           15.2 to 17.4 ns  ``holdoff_window`` row, CI run
+Hold-off after the last bad sample           14.8 to 17.8 ns  ``holdoff_window`` row, CI run
 Synchroniser, two flip-flops                 10 to 20 ns      RTL
 Three consecutive high samples               30 ns            RTL
 ``ready`` after ``en``, sign-off corners     73.0 to 83.0 ns  ``ready_time`` row, CI run
-``ready`` after ``en``, 16 mismatch samples  113.0 ns worst   ``ready_mismatch`` row, CI run
-``ready`` cleared after ``lock_ind`` falls    20 to 30 ns      RTL, 21.8 ns in ``holdoff``
+``ready`` after ``en``, 16 mismatch samples  123.0 ns worst   ``ready_mismatch`` row, CI run
+``ready`` cleared after ``lock_ind`` falls   20 to 30 ns      RTL, 21.8 ns in ``holdoff``
 ``ready`` cleared by one bad sample          1 (met)          ``slip_clears_ready`` row
 ``ready`` cleared by ``en`` low              at once          RTL, asynchronous reset
 ===========================================  ===============  ===============================
 
-The lock time at tt comes from ``signoff sim signoff/fatrill.toml wake
---corner tt --samples 0 --at fref=1.2e9 --at full=0`` at commit 8c8ca80,
-which gave ``lock_ns`` 27.2 and ``ready_ns`` 83.0 (the same as the CI run).
-The start-up figures are the least and worst of their three corners. The
-wake budget allows 20 ns for the start, 40 ns for acquisition and 70 to
-80 ns from the last bad sample to ``ready``.
+The lock time at tt is the transistor wake of the ``model`` bench in the
+CI run of commit 537ae20, which gave ``lock_ns`` 27.2 and ``ready_ns`` 83.0,
+as the wake bench did. The start-up figures are the least and worst of
+their three corners. The wake budget allows 20 ns for the start, 40 ns for
+acquisition and 70 to 80 ns from the last bad sample to ``ready``. ``en``
+low resets the lock detector at once, and its release passes two
+flip-flops on ``clk_bench``, which ends long before the first good sample.
 
 The ``holdoff`` bench drives the lock latch with a locked input, then with
-one bad sample. ``signoff sim signoff/fatrill.toml holdoff --corner
-tt,ss_cold,ff_hot -j 1`` at commit 8c8ca80 (bias cell, lock latch and level
-converter from their schematics) gave a hold-off of 15.2, 17.4 and 15.7 ns
-at tt, ss_cold and ff_hot. At each corner ``ready`` fell 21.8 ns after the
-bad sample and rose again 40 ns later.
+one bad sample. In the CI run of commit 537ae20 (bias cell, lock latch and
+level converter from their schematics) it gave a hold-off of 16.1, 17.8
+and 14.8 ns at tt, ss_cold and ff_hot. At each corner ``ready`` fell
+21.8 ns after the bad sample and rose again 40 ns later.
 
 9. Corner Crossings
 ===================
@@ -326,12 +326,12 @@ Every case stands open in section 15.
 ============
 
 Sixteen fixed-seed mismatch samples of the wake bench run at tt in every CI
-run. The figures of the CI run of commit 26af92f are below.
+run. The figures of the CI run of commit 537ae20 are below.
 
 =============================================  ============  ================
 Figure                                         Limit         Worst
 =============================================  ============  ================
-``ready`` after ``en``, every sample           max 150 ns    113.0 ns (met)
+``ready`` after ``en``, every sample           max 150 ns    123.0 ns (met)
 Static error, mean plus three sigma (stretch)  -15 to 15 ps  55.1 ps (missed)
 =============================================  ============  ================
 
@@ -358,7 +358,19 @@ detector's RTL itself. The ``model`` bench then compares its wake-to-lock
 time with one transistor wake of the whole macro (row ``model_agreement``,
 at most 25 %). The figures of the run named in section 5 are below.
 
-FINALMODELTABLE
+==========================================  ========  ========  ========
+Figure                                      tt        ss_cold   ff_hot
+==========================================  ========  ========  ========
+Lock time, transistors (ns)                 27.24     32.31     25.10
+Lock time (model, ns)                       27.26     33.16     25.96
+``lock_error_pct`` (%)                      0.06      2.63      3.39
+Ready, transistors (ns)                     83.04     83.04     73.04
+Ready (model, ns)                           73.01     83.01     73.01
+Static error, transistors (ps)              3.17      -1.89     5.30
+Static error (model, ps)                    1.16      -3.76     2.64
+Step overshoot, transistors (%)             12.5      11.4      14.0
+Step overshoot (model, %)                   6.5       3.6       9.6
+==========================================  ========  ========  ========
 
 The model's step overshoot reads about half the transistors', and it has no
 limit on the VCO's fine range, so its pull-in beyond 90 MHz of start error
@@ -407,7 +419,7 @@ Jitter is not characterised. ngspice has no periodic noise analysis and its
 devices make no noise in a transient run, so the output jitter could only be
 estimated from a ``.noise`` run, and no such run has been made. The one
 timing-error figure of the macro is the TIE under supply ripple of section 5
-(16.1 ps peak-to-peak worst, at ss_cold).
+(17.1 ps peak-to-peak worst, at ss_cold).
 
 14. Typical Curves
 ==================
@@ -417,17 +429,19 @@ Each figure below names the run that made it. The PNG files are drawn by
 
 .. figure:: datasheet_wake.png
 
-   Figure 1. Wake from ``en`` at tt, 1.2 GHz, 0.6 V input, with the 50 ps
-   input step near 220 ns: phase error at the detector's inputs, averaged
-   over each ring cycle (rising edges), and ``ready``. Run: ``signoff sim
-   signoff/fatrill.toml wake --corner tt --samples 0 --at fref=1.2e9 --at
-   full=0 --out build/datasheet_runs/wake_tt`` at commit 8c8ca80, drawn by
-   ``plot_datasheet.py wake`` from that run's point folder with
-   ``--no-control``. The wake bench writes no control
-   voltage, so that panel and the model's curves wait for the model bench.
+   Figure 1. Wake from ``en`` (20 ns) at tt, 1.2 GHz, 0.6 V input, with the
+   50 ps input step near 120 ns: differential control voltage, phase error
+   at the detector's inputs averaged over each ring cycle, and ``ready``,
+   for the transistors and the model. Run: the ``model`` bench at tt in the
+   CI run of commit 537ae20, drawn by ``make datasheet-plots``. The model's
+   phase error before the ring starts is drawn at its initial value.
 
-The detector curve (figure 2) is drawn from the model bench's
-``pd_curve.csv`` and is not shown yet.
+.. figure:: datasheet_detector.png
+
+   Figure 2. Detector curve at tt: the filter's differential output against
+   the VCO's phase behind the shaped input, from both detector halves on a
+   slow VCO clock (zero at 90.8 degrees). Run: the ``model`` bench at tt in
+   the CI run of commit 537ae20.
 
 .. figure:: datasheet_vco.png
 

@@ -2,10 +2,10 @@
 .. datasheet_open.rst   Generated list of open items
 .. =============================================================================
 .. Generated, do not edit. Made by:
-..   python3 doc/datasheet_tables.py --run build/datasheet_runs/ci_26af92f --label 'the CI run of commit 26af92f for the macro (its table as the README gives it) and signoff sim signoff/vco_core.toml vco_core ring_cap at commit 8c8ca80 for the VCO core'
-.. from the CI run of commit 26af92f for the macro (its table as the README gives it) and signoff sim signoff/vco_core.toml vco_core ring_cap at commit 8c8ca80 for the VCO core.
+..   python3 doc/datasheet_tables.py --run build/signoff --label 'the CI run of commit 537ae20'
+.. from the CI run of commit 537ae20.
 
-Every item that stands open is listed below with its reason. For a specification row, the last column gives its figure in the CI run of commit 26af92f for the macro (its table as the README gives it) and signoff sim signoff/vco_core.toml vco_core ring_cap at commit 8c8ca80 for the VCO core.
+Every item that stands open is listed below with its reason. For a specification row, the last column gives its figure in the CI run of commit 537ae20.
 
 .. list-table::
    :header-rows: 1
@@ -14,54 +14,27 @@ Every item that stands open is listed below with its reason. For a specification
    * - Item
      - Reason and best figure
      - Figure in the run
-   * - ``fatrill:spec:model_agreement``
-     - the Verilator model and its bench are not built yet
-     - not measured
-   * - ``fatrill:spec:logic_bench``
-     - the lock detector's self-checking bench is not built yet
-     - not measured
-   * - ``fatrill:spec:logic_reset``
-     - the lock detector's reset test is not built yet
-     - not measured
-   * - ``fatrill:spec:logic_route``
-     - the lock detector's OpenROAD flow script is not built yet
-     - not measured
-   * - ``fatrill:spec:logic_setup``
-     - the lock detector's OpenROAD flow script is not built yet
-     - not measured
-   * - ``fatrill:spec:logic_hold``
-     - the lock detector's OpenROAD flow script is not built yet
-     - not measured
-   * - ``fault_circuit_model``
-     - planted circuit fault that moves a figure of the model: not written, the model is not built yet
-     - see the reason
-   * - ``fault_logic``
-     - planted logic fault: not written, the lock detector's bench is not built yet
-     - see the reason
    * - ``case_between_codes``
-     - the part between codes 0 and 1 (0.443 of the fast skew, code 0, 11 % slow at 27 C) locks at 1.2 GHz (ready 113 ns) but not at 1.26 GHz: start error 192 MHz against 80.6 MHz of lock-in; the frequency-aided acquisition of architecture section 4 is not built (doc/crossings.rst, run on the schematic core)
+     - the part between codes (0.443 of the fast skew, code 0, centre 1.092 GHz at 27 C) does not lock at 1.26 GHz (start error 168 MHz; rerun at commit 43750f4); of three loop attempts only R2 1.6 kohm with 2.56 pF units of C1 locked it, with ready at 183 ns and 34 to 38 % step overshoot at -40 C (best figure); needs the frequency-aided acquisition of architecture section 4, doc/crossings.rst sections 8 and 9
      - see the reason
    * - ``crossing_slow_hot``
-     - slow and hot (ss, 1.62 V, 85 C, code 3) does not lock at 1.2 or 1.26 GHz: start error 115 and 175 MHz against 55.4 MHz of lock-in, K 2.74 GHz/rad, because the code map centres ss at -40 C and the part runs 5.1 % slow at 27 C and 4.7 % more at 85 C (doc/crossings.rst, schematic core)
+     - slow and hot (ss, 1.62 V, 85 C, code 3, centre 1.065 GHz, crossover 44.9 MHz) locks at none of 1.14, 1.2 and 1.26 GHz (start error 75, 135, 195 MHz; rerun at commit 43750f4); no lock in any of three loop attempts (R2 1.6 kohm with C1 2.56 pF units, R2 1.0 kohm, R2 1.0 kohm with 4.9 pF units); needs frequency-aided acquisition, doc/crossings.rst sections 8 and 9
      - see the reason
    * - ``crossing_cold_overshoot``
-     - step overshoot 26.3 and 27.9 % at fast and cold, 25.3 and 27.2 % at tt and -40 C (1.2 and 1.26 GHz): every gain rises at -40 C and the crossover reaches 115 to 130 MHz (doc/crossings.rst, schematic core)
-     - see the reason
-   * - ``crossing_holdoff``
-     - hold-off 20.5 ns at slow and hot and 11.2 ns at fast and cold against 12 to 20 ns: the hold-off drifts from 13.3 ns at -40 C to 17.8 ns at 85 C at tt, on top of the process spread (doc/crossings.rst)
+     - step overshoot 24.7 and 26.7 % at fast_cold (1.2, 1.26 GHz, rerun at commit 43750f4); R2 1.0 kohm gave 22.6 % (best 20.8 % with 4.9 pF units of C1) but lowers lock-in at every corner (63.4 MHz at ff_hot), R2 1.6 kohm gave 35.7 %; the circuit keeps R2 1.2 kohm for lock-in, doc/crossings.rst sections 8 and 9
      - see the reason
    * - ``review_lock_in``
-     - lock-in from the simulated detector curve 92 MHz at tt and 76.5 MHz at ff_hot against the plan's 99 MHz (doc/loop.rst); the sign-off corners lock at 1.14 and 1.26 GHz because their codes centre within 0.5 %
+     - lock-in from loop_ac 87.4, 104 and 73.6 MHz at tt, ss_cold, ff_hot against the plan's 99 MHz; 99 MHz at ff_hot needs the crossover of R2 1.6 kohm (97.5 MHz, best), which gives 34 to 38 % overshoot at -40 C; R2 1.0 kohm and R2 1.0 kohm with 4.9 pF units give 63.4 and 63.1 MHz; the sign-off corners lock at 1.14 to 1.26 GHz, doc/crossings.rst section 8
      - see the reason
    * - ``mismatch_groups``
-     - the stretch row is missed (53.0 ps of mean plus three sigma after resizing the shaper's duty sense and the VCO's output loads, 16 samples at commit f609dc7; 55.1 ps in the CI run of commit 26af92f); the detector halves (sigma near 9 ps on the mean of both edges) and the VCO ring and drivers (output duty sigma 1.8 %) are not yet resized, see doc/loop.rst section 3
-     - see the reason
-   * - ``crossings_rerun``
-     - the crossings were rerun once on the drawn core (commit 5928db4, doc/crossings.rst section 7), but with the drawn lock latch that the loop benches no longer use, and not after the mismatch resizing and the bias changes; the block benches were not rerun at the crossings
+     - the stretch row is missed: 55.1 ps of mean plus three sigma in the CI run of commit 537ae20 (best 53.0 ps at commit f609dc7); three attempts (duty-sense pair and output loads resized; detector pairs at four times the area, 69.6 ps; driver loads at four times the area, no lower duty spread) leave the VCO output duty spread (sigma 1.8 to 2.8 %), which needs a trim or a duty loop on the VCO output, see doc/loop.rst section 3
      - see the reason
    * - ``bias_drawn_in_loop``
-     - the loop benches still take the bias cell from its schematic: with the drawn cell's extraction in the loop (one 3 um replica finger, start-up 42.0 ns at ss_cold, with the kick sizes since taken back, design notes section 13), ready never rose at ss_cold at 1.14 GHz and came at 173 ns at tt at 1.14 GHz although the loop locked in both (wake bench, scratch runs at commit 0c6555e); not diagnosed, see doc/design_notes.rst section 11.4
+     - the loop benches still take the bias cell from its schematic: on its extraction, with the kick sizes that the loop needs (pull-up l=4, sense device w=1), start-up reads 53.1 ns at ss_cold against 50 ns (best figure 42.0 ns with the kick of design notes section 11.5, which set the ripple_tie and no_clock_lock misses of section 13); attempts in design notes sections 11.4 to 11.6
      - see the reason
    * - ``latch_drawn_in_loop``
-     - the loop benches still take the lock latch from its schematic: with its extraction in the loop the latch stopped sampling (both flip-flops held their reset state, so lock_ind and ready never rose) at typical_hot and fast_hot_low at every input frequency and at tt at 1.2 GHz, while the loop itself locked; the cause is not found (larger clock coupling capacitors did not mend it), see doc/design_notes.rst section 10.4
+     - the loop benches still take the lock latch from its schematic: on its extraction the VCO clock, cut to 0.21 V differential at the clock pairs, no longer overwrites the cross pairs; with them at w=2 every corner and the typical_hot and fast_hot_low crossings raised ready, but 7 of 16 mismatch samples at tt never did (6 of 16 at w=1.5, the best figure); attempts in design notes sections 10.4 and 10.5
+     - see the reason
+   * - ``crossing_lock_range``
+     - at the rerun of commit 43750f4, typical_hot (centre 1.140 GHz) and fast_hot_low (1.193 GHz, crossover 43.9 MHz) do not lock at 1.26 GHz, and fast_hot_low and passives_low raise ready at 173 and 163 ns at 1.14 GHz after slipping (183 ns at fast_hot_low after the control common-mode change of design notes section 5.12); the same lock-in limit as case_between_codes, with the same three loop attempts; needs frequency-aided acquisition, doc/crossings.rst sections 8 and 9
      - see the reason
