@@ -20,9 +20,9 @@ XR1n  vdd    pd_n   vss  sky130_fd_pr__res_high_po w=1 l=251.3  $ 82 kohm, sets 
 XR2p  pd_p   zero_p vss  sky130_fd_pr__res_high_po w=1 l=1.96   $ 1.0 kohm, sets the crossover
 XR2n  pd_n   zero_n vss  sky130_fd_pr__res_high_po w=1 l=1.96   $ 1.0 kohm, sets the crossover
 
-* C1 is two 4.9 pF units in antiparallel, so each side carries one bottom plate.
-XC1a  zero_p zero_n  sky130_fd_pr__cap_mim_m3_1 w=49.4 l=49.4  $ 4.9 pF, zero near 8 MHz
-XC1b  zero_n zero_p  sky130_fd_pr__cap_mim_m3_1 w=49.4 l=49.4  $ 4.9 pF, zero near 8 MHz
+* C1 is two 4.15 pF units in antiparallel, so each side carries one bottom plate.
+XC1a  zero_p zero_n  sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5  $ 4.15 pF, zero near 9.5 MHz
+XC1b  zero_n zero_p  sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5  $ 4.15 pF, zero near 9.5 MHz
 
 * ------------------------------------------------------------------------------
 * Mean-current sources

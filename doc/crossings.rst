@@ -314,3 +314,178 @@ not rerun after that, nor after the mismatch resizing and the bias cell's
 changes, and the block benches' crossing calls of that run were stopped
 before they finished. slow_hot again failed to lock at every frequency and
 between_codes at 1.26 GHz, as in section 4.
+
+8. Loop Attempts
+================
+
+The three loop cases of section 5 (slow_hot, the part between codes at
+1.26 GHz and the step overshoot at -40 C) and the lock-in at the sign-off
+corners share the filter's R2 and C1. The lock-in is about the crossover
+times the detector curve's peak over its slope, and the crossover is
+proportional to the detector current times R2, so it rises and falls
+together with the overshoot at -40 C. Beyond the lock-in the loop pulls in
+through slips. The mean of the beat charges C1, so at a given crossover the
+frequency moves at a rate proportional to the crossover times the filter
+zero and inversely to the start error. The time to pull in then grows with
+the square of the start error. R1 drops out, because a larger R1 raises K
+and the filter's slow pole together. The zero is held between 5 and
+13 MHz by the ``filter_zero`` row, and it sat at 10.2 MHz at ff_hot, so it
+leaves little room.
+
+Three attempts were made on R2 and C1 alone, each from the circuit
+of commit 2ab0d30. The detector current and the amplifier were not changed, because
+each scales the crossover at every corner as R2 does, and the detector
+current also moves the drop across R1 and the mean-current source's margin
+(0.024 V at ff_hot). The attempts are listed below.
+
+=======  ========  =================================  ============================================
+Attempt  Commit    Change (each side)                 Reason
+=======  ========  =================================  ============================================
+base     2ab0d30   R2 1.2 kohm (l=2.52), C1 units     circuit before the attempts
+                   4.15 pF (45.5 um)
+1        cd4428e   R2 1.6 kohm (l=3.82), C1 units     lock-in of 99 MHz at ff_hot (crossover
+                   2.56 pF (35.75 um)                 times 1.32) with the zero raised by 1.2,
+                                                      about 2.2 times the pull-in rate
+2        505a2bc   R2 1.0 kohm (l=1.96), C1           crossover times 0.85 for about 4 degrees
+                   unchanged                          more margin at fast_cold, zero raised by
+                                                      1.18 to recover part of the pull-in rate
+3        8e0ce27   R2 1.0 kohm (l=1.96), C1 units     attempt 2 with the zero back near 8 MHz,
+                   4.9 pF (49.4 um)                   to test the overshoot against the zero
+=======  ========  =================================  ============================================
+
+The loop figures below come from ``signoff sim signoff/fatrill.toml loop_ac
+pd_curve --corner tt,ss_cold,ff_hot -j 2`` at each attempt's commit, on the
+schematic except the drawn VCO core, detector halves and output buffer. The
+lock-in is ``loop_ac``'s, the zero ``pd_curve``'s.
+
+===============================  ==================  ==================  ==================  ==================
+Figure (tt / ss_cold / ff_hot)   base                1                   2                   3
+===============================  ==================  ==================  ==================  ==================
+Crossover (MHz)                  78.5 / 91.4 / 66.6  103 / 119 / 88.2    67.3 / 78.5 / 57.4  67.2 / 78.5 / 57.1
+Phase margin (deg)               66.8 / 64.6 / 67.3  57.2 / 52.5 / 60.3  68.2 / 67.6 / 67.0  70.1 / 69.3 / 69.2
+Lock-in (MHz)                    87.4 / 104 / 73.6   115 / 136 / 97.5    74.9 / 89.0 / 63.4  74.8 / 89.0 / 63.1
+Filter zero (MHz)                8.11 / 6.66 / 10.2  9.78 / 8.07 / 12.2  9.49 / 7.78 / 11.9  8.07 / 6.61 / 10.2
+===============================  ==================  ==================  ==================  ==================
+
+K (4.38, 5.44 and 3.28 GHz/rad) and the control poles do not change with
+R2 and C1.
+
+The crossing figures below come from ``signoff sim crossings/crossings.toml
+wake --corner slow_hot,between_codes,fast_cold,typical_cold --samples 0
+--at fref=1.2e9,1.26e9 --at full=0 -j 2`` at each attempt's commit, with the
+same blocks drawn. The base rows (commit 2ab0d30) differ from section 4, which was run
+before the core and the detector halves were drawn. "none" marks a figure
+that the run could not give. The bench's overshoot in a run that did not
+lock (345 to 723 %) is not a step response, and it is also given as none.
+
+========================  =======  ======  ==========  ===========  =============
+Crossing, input           Attempt  Locked  Ready (ns)  Static (ps)  Overshoot (%)
+========================  =======  ======  ==========  ===========  =============
+slow_hot, 1.2 GHz         base     0       none        -10.7        none
+                          1        0       none        37.6         none
+                          2        0       none        -26.6        none
+                          3        0       none        -16.8        none
+slow_hot, 1.26 GHz        base     0       none        -28.0        none
+                          1        0       none        -20.0        none
+                          2        0       none        -27.0        none
+                          3        0       none        -24.5        none
+between_codes, 1.2 GHz    base     1       93.1        8.1          15.0
+                          1        1       73.0        8.1          25.9
+                          2        1       103.0       8.1          15.8
+                          3        1       123.0       8.2          13.3
+between_codes, 1.26 GHz   base     0       none        65.4         none
+                          1        1       183.1       13.0         27.3
+                          2        0       none        32.3         none
+                          3        0       none        31.5         none
+fast_cold, 1.2 GHz        base     1       83.0        3.1          24.7
+                          1        1       83.0        3.1          34.3
+                          2        1       83.0        3.1          20.9
+                          3        1       93.1        3.1          19.2
+fast_cold, 1.26 GHz       base     1       73.0        4.1          26.7
+                          1        1       73.0        4.1          35.7
+                          2        1       73.0        4.1          22.6
+                          3        1       73.0        4.1          20.8
+typical_cold, 1.2 GHz     base     1       93.1        2.6          22.9
+                          1        1       83.0        2.6          36.8
+                          2        1       93.1        2.6          19.7
+                          3        1       93.1        2.6          18.0
+typical_cold, 1.26 GHz    base     1       83.1        3.6          23.4
+                          1        1       83.1        3.6          37.6
+                          2        1       83.1        3.6          19.1
+                          3        1       83.1        3.6          17.5
+========================  =======  ======  ==========  ===========  =============
+
+The sign-off corners were run for attempt 2 alone, with ``signoff sim
+signoff/fatrill.toml wake --corner tt,ss_cold,ff_hot --samples 0 --at
+fref=1.14e9,1.2e9,1.26e9 --at full=0 -j 2`` and ``signoff sim
+signoff/fatrill.toml ripple --corner ss_cold`` at commit 505a2bc. Every row
+of those benches is met, as listed below.
+
+========  ===========  ======  ==========  ===========  =============  ===========
+Corner    Input (GHz)  Locked  Ready (ns)  Static (ps)  Overshoot (%)  Settle (ps)
+========  ===========  ======  ==========  ===========  =============  ===========
+tt        1.14         1       103.1       1.4          12.9           1.0
+tt        1.2          1       83.0        3.2          13.6           0.1
+tt        1.26         1       93.0        5.3          14.1           0.1
+ss_cold   1.14         1       113.1       -2.0         11.6           2.4
+ss_cold   1.2          1       83.0        1.8          12.7           1.3
+ss_cold   1.26         1       93.0        3.6          14.0           4.3
+ff_hot    1.14         1       93.0        2.6          16.3           0.1
+ff_hot    1.2          1       73.0        4.8          16.9           0.3
+ff_hot    1.26         1       83.1        7.2          17.2           0.2
+========  ===========  ======  ==========  ===========  =============  ===========
+
+``ripple_tie`` reads 17.6 ps at ss_cold against 20 ps (16.1 ps in the CI
+run of commit 26af92f). The sign-off wake and ripple runs were not
+made for attempts 1 and 3, nor for the circuit before the attempts.
+
+The frequency that the VCO reached in each run was taken from ``wake.dat``
+as in section 5. The findings of the attempts are listed below.
+
+1. Attempt 1 pulled the part between codes in at 1.26 GHz. Its VCO ran
+   155 MHz below the input from 40 to 60 ns and 19 MHz below from 140 to
+   160 ns, and ``lock_ns`` read 143 ns, but ``ready`` rose at 183 ns
+   against 150 ns. Before the attempts the same part still ran
+   94 MHz below from 220 to 240 ns, and with attempts 2 and 3 77 and
+   103 MHz below from 260 to 280 ns. The lock-in reached 97.5 MHz at ff_hot, near the
+   plan's 99 MHz, but the step overshoot rose to 34.3 to 37.6 % at both
+   cold crossings (25.9 % for the part between codes at 1.2 GHz) and the
+   margin at ss_cold fell to 52.5 degrees. The
+   crossover that the lock-in needs is therefore out of reach while the
+   loop's gain rises by 1.5 to 1.65 at -40 C.
+2. Attempt 2 met the 25 % of ``loop_step`` at both cold crossings
+   (at most 22.6 %, from 26.7 %) and every row of the sign-off wake at tt,
+   ss_cold and ff_hot. The lock-in fell to 74.9 MHz at tt and 63.4 MHz at
+   ff_hot, further below the plan's 99 MHz, and the part between codes at
+   1.2 GHz raised ``ready`` 10 ns later (103 ns). The sign-off corners
+   still lock at 1.14 and 1.26 GHz, because their codes centre 1.2 GHz
+   within 0.5 % (Fatrill Loop Figures, section 2).
+3. Attempt 3 gained about 2 degrees of margin over attempt 2 at every
+   corner and lowered the cold overshoot to 17.5 to 20.8 %, but the part
+   between codes at 1.2 GHz raised ``ready`` at 123 ns (93 ns before the
+   attempts), because the lower zero slows the pull-in. At a given
+   crossover the zero trades the overshoot against the pull-in, and the
+   ``filter_zero`` row bounds it on both sides.
+4. slow_hot did not lock at 1.2 or 1.26 GHz in any attempt, and its VCO
+   ran at 1.063 to 1.086 GHz from 40 to 280 ns in every run, whatever the
+   input and the attempt. Attempt 1, with about twice the pull-in rate,
+   moved it no faster. ``signoff sim crossings/crossings.toml vco_free
+   --corner slow_hot --samples 0`` at commit 505a2bc puts code 3 at
+   1.0652 GHz on the drawn core, so the start error is 135 and 195 MHz,
+   and the fine range spans 0.702 to 1.659 GHz, so the range does not
+   stop the pull-in. The same run reads a VCO swing of 206 mV, while
+   ``loop_ac`` and ``pd_curve`` drive the detector with 0.3 V steps, so the
+   55.4 MHz of lock-in of section 4 may overstate the detector's gain at
+   this crossing. That was not run further. The loop's mean drive in the
+   beat stays near zero there, and no size of R2 or C1 changes that.
+
+The step overshoot at -40 C is closed by attempt 2 at the cost of
+lock-in. The part between codes at 1.26 GHz and slow_hot at 1.2 and
+1.26 GHz are out of reach of the loop's sizes. The first needs a crossover
+that the cold margin forbids, or a zero above the ``filter_zero`` row, and
+the second does not respond to the loop at all. Both need the
+frequency-aided acquisition named as the fix in the architecture (Fatrill
+Architecture, section 4), which is a new block. The plan's 99 MHz of
+lock-in at tt and ff_hot cannot be met together with the 25 % overshoot
+at -40 C while the detector, amplifier and tuning gains rise together in
+the cold. The circuit keeps attempt 2's sizes.
