@@ -576,3 +576,28 @@ error 0.21 % at most with 50.9 degrees or more of duty-loop margin
 (``shaper_duty`` at 50 % input duty). Case 4 of section 5 is therefore
 mended. The runs of section 6 that are still not made are the rail-to-rail
 wake, ``ripple``, ``sleep`` and mismatch at the crossings.
+
+The three loop attempts of section 8 were also run at the crossings that
+are limited by lock-in in this rerun (``signoff sim crossings/crossings.toml
+wake --corner typical_hot,fast_hot_low,passives_low --samples 0 --at
+fref=1.14e9,1.26e9 --at full=0`` on commit d615a51 with each attempt's
+``cells/xor_pd.spice``). The table gives ``ready`` in ns, or "no lock".
+
+=============================  ====================  ===============  ======================
+Case                           Attempt 1 (R2 1.6k,   Attempt 2        Attempt 3 (R2 1.0k,
+                               C1 2.56 pF units)     (R2 1.0k)        C1 4.9 pF units)
+=============================  ====================  ===============  ======================
+typical_hot, 1.14 GHz          83.0                  93.0             93.0
+typical_hot, 1.26 GHz          193.0                 no lock          no lock
+fast_hot_low, 1.14 GHz         123.0                 no lock (193.1)  no lock (213.1)
+fast_hot_low, 1.26 GHz         173.0                 no lock          no lock
+passives_low, 1.14 GHz         123.0                 193.1            193.1
+passives_low, 1.26 GHz         83.1                  83.1             83.1
+=============================  ====================  ===============  ======================
+
+Attempt 1 brings passives_low and fast_hot_low at 1.14 GHz inside 150 ns
+and locks typical_hot and fast_hot_low at 1.26 GHz, but ``ready`` comes at
+193 and 173 ns there, and the same sizes give 34 to 38 % of step overshoot
+at -40 C (section 8). The lower crossover of attempts 2 and 3 loses lock at
+fast_hot_low. No size of R2 and C1 brings these cases inside the
+specification, and they wait for the frequency-aided acquisition.

@@ -36,5 +36,5 @@ Every item that stands open is listed below with its reason. For a specification
      - the loop benches still take the lock latch from its schematic: on its extraction the VCO clock, cut to 0.21 V differential at the clock pairs, no longer overwrites the cross pairs; with them at w=2 every corner and the typical_hot and fast_hot_low crossings raised ready, but 7 of 16 mismatch samples at tt never did (6 of 16 at w=1.5, the best figure); attempts in design notes sections 10.4 and 10.5
      - see the reason
    * - ``crossing_lock_range``
-     - at the rerun of commit 43750f4, typical_hot (centre 1.140 GHz) and fast_hot_low (1.193 GHz, crossover 43.9 MHz) do not lock at 1.26 GHz, and fast_hot_low and passives_low raise ready at 173 and 163 ns at 1.14 GHz after slipping (183 ns at fast_hot_low after the control common-mode change of design notes section 5.12); the same lock-in limit as case_between_codes, with the same three loop attempts; needs frequency-aided acquisition, doc/crossings.rst sections 8 and 9
+     - at the rerun of commit 43750f4, typical_hot (centre 1.140 GHz) and fast_hot_low (1.193 GHz, crossover 43.9 MHz) do not lock at 1.26 GHz, and fast_hot_low and passives_low raise ready at 173 and 163 ns at 1.14 GHz (183 ns at fast_hot_low after design notes section 5.12); of three loop attempts the best, R2 1.6 kohm with 2.56 pF units, locks them with ready at 193 and 173 ns at 1.26 GHz and 123 ns at 1.14 GHz but gives 34 to 38 % overshoot at -40 C; needs frequency-aided acquisition, doc/crossings.rst sections 8 and 9
      - see the reason
