@@ -580,7 +580,7 @@ wake, ``ripple``, ``sleep`` and mismatch at the crossings.
 The three loop attempts of section 8 were also run at the crossings that
 are limited by lock-in in this rerun (``signoff sim crossings/crossings.toml
 wake --corner typical_hot,fast_hot_low,passives_low --samples 0 --at
-fref=1.14e9,1.26e9 --at full=0`` on commit d615a51 with each attempt's
+fref=1.14e9,1.26e9 --at full=0`` on commit 4b4cf20 with each attempt's
 ``cells/xor_pd.spice``). The table gives ``ready`` in ns, or "no lock".
 
 =============================  ====================  ===============  ======================
