@@ -422,7 +422,7 @@ lifts the output by about 50 mV. ``amp_ac`` reads an output common mode of
 ss_cold), and the wake bench's lowest common mode is 1.021 V at
 fast_hot_low and 1.11 V or more at the sign-off corners, where every wake
 row holds at 1.14, 1.2 and 1.26 GHz and ``ripple_tie`` reads 17.1 ps at
-ss_cold (scratch runs on commit 146802b with the change).
+ss_cold (scratch runs on commit 5068401 with the change).
 
 6. Layout of the VCO Core
 =========================
