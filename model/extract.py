@@ -4,8 +4,12 @@
 # ==============================================================================
 import math
 import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from edges import crossings  # noqa: E402
 
 ZERO_REFERENCE_HZ = 100e6
 GAIN_REFERENCE_HZ = 1e6
@@ -152,18 +156,6 @@ def amplifier_limit(vin, vout):
 # ==============================================================================
 # Transients
 # ==============================================================================
-def crossings(time, value, level=0.0, rising=True):
-    """Times at which value crosses level, linearly interpolated."""
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def frequency_and_mean(time, wave, control):
     """Frequency over whole periods of wave, and control's mean over them."""
     edges = crossings(time, wave)
