@@ -20,6 +20,7 @@ import extract  # noqa: E402
 from extract import ExtractError  # noqa: E402
 
 WAKE_STOP = "180n"
+RTL_IMAGE = "$ROOT/build/rtl/lockdet.vvp"
 MODEL_BINARY = os.path.join(ROOT, "build", "model", "fatrill_model")
 DECKS = os.path.join(ROOT, "benches", "model")
 JOBS = 2
@@ -68,11 +69,19 @@ def wake_deck(folder, header, netlist):
     cosim = os.path.join(ROOT, "rtl", "lockdet_cosim.spice")
     with open(cosim) as handle:
         text = handle.read()
-    if "$ROOT" not in text:
-        raise BenchError("rtl/lockdet_cosim.spice no longer names $ROOT")
+    if RTL_IMAGE not in text:
+        raise BenchError(f"rtl/lockdet_cosim.spice no longer names {RTL_IMAGE}")
+
+    # ngspice lowercases a model's string parameters, so an absolute path
+    # with capitals in it never reaches Icarus and the run hangs. The image
+    # is linked into the run folder under a lowercase name instead.
+    link = os.path.join(folder, "lockdet.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(os.path.join(ROOT, "build", "rtl", "lockdet.vvp"), link)
     local = os.path.join(folder, "lockdet_cosim.spice")
     with open(local, "w") as handle:
-        handle.write(text.replace("$ROOT", ROOT))
+        handle.write(text.replace(RTL_IMAGE, "./lockdet.vvp"))
 
     deck = os.path.join(ROOT, "benches", "wake.sp")
     text = deck_text(deck, header, netlist)
