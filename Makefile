@@ -119,7 +119,7 @@ sim: rtl extracted
 # run in the order that the crossing analysis needs them. A crossing that
 # misses a row is a record, so every call runs whatever the one before it
 # found.
-CROSSINGS        := between_codes,slow_hot,typical_cold,typical_hot,fast_cold,fast_hot_low,passives_high,passives_low
+CROSSINGS        := between_codes,slow_hot,typical_cold,typical_hot,fast_cold,fast_hot_low,passives_high,passives_low,slow_cold_passives_low,fast_hot_passives_high
 CROSSING_JOBS    ?= 2
 CROSSING_SIM     := $(SIGNOFF) sim crossings/crossings.toml --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS)
 
