@@ -16,19 +16,21 @@ in ``crossings/crossings.toml``, which CI does not read, and each part carries
 the coarse code that the free-running rule gives it (section 2). The
 crossings are listed below.
 
-==============  ==================  ==========  ===========  ==============  ====
-Crossing        Process             Supply (V)  Temp. (C)    Passives        Code
-==============  ==================  ==========  ===========  ==============  ====
-slow_hot        ss                  1.62        85           high            3
-fast_cold       ff                  1.98        -40          low             0
-fast_hot_low    ff                  1.62        85           low             0
-passives_high   tt                  1.80        27           high            3
-passives_low    tt                  1.80        27           low             0
-typical_cold    tt                  1.80        -40          nominal         1
-typical_hot     tt                  1.80        85           nominal         1
-between_codes   0.443 toward ff     1.80        27           0.443 toward    0
-                                                             low
-==============  ==================  ==========  ===========  ==============  ====
+======================  ==================  ==========  ===========  ==============  ====
+Crossing                Process             Supply (V)  Temp. (C)    Passives        Code
+======================  ==================  ==========  ===========  ==============  ====
+slow_hot                ss                  1.62        85           high            3
+fast_cold               ff                  1.98        -40          low             0
+fast_hot_low            ff                  1.62        85           low             0
+passives_high           tt                  1.80        27           high            3
+passives_low            tt                  1.80        27           low             0
+typical_cold            tt                  1.80        -40          nominal         1
+typical_hot             tt                  1.80        85           nominal         1
+between_codes           0.443 toward ff     1.80        27           0.443 toward    0
+                                                                     low
+slow_cold_passives_low  ss                  1.62        -40          low             0
+fast_hot_passives_high  ff                  1.98        85           high            3
+======================  ==================  ==========  ===========  ==============  ====
 
 2. Coarse Codes
 ===============
@@ -38,23 +40,28 @@ code whose centre lies nearest 1.2 GHz. Each part was run with ``signoff sim
 crossings/crossings.toml vco_free --corner C --at temp=27 --samples 0``. The
 bench measures all four codes in one run at the centre of the fine control,
 so the code sweep needs no ``--at coarse``. The runs were made at commit
-b2cb8ce, and the part between codes at commit b6f56af with the make run of
-section 4. The bench and every cell that it simulates are the same at both
-commits. The table below gives the centres in GHz, with the chosen code
+b2cb8ce, the part between codes at commit b6f56af with the make run of
+section 4, and the last two parts (section 10) at commit 2e8ab23. The bench
+and every cell that it simulates are the same at the first two commits. At
+the third the core is drawn, and there code 3 of the ss part with high
+passives reads 1.1272 GHz and code 0 of the ff part with low passives
+1.2529 GHz. The table below gives the centres in GHz, with the chosen code
 marked by an asterisk.
 
-============================  ==============  ========  ========  ========  ========  ======
-Part at 27 C                  Crossings       Code 0    Code 1    Code 2    Code 3    Error
-============================  ==============  ========  ========  ========  ========  ======
-tt, 1.80 V, nominal           typical_cold,   0.9465    1.1994 *  1.3143    1.4378    -0.05 %
+============================  ======================  ========  ========  ========  ========  ======
+Part at 27 C                  Crossings               Code 0    Code 1    Code 2    Code 3    Error
+============================  ======================  ========  ========  ========  ========  ======
+tt, 1.80 V, nominal           typical_cold,           0.9465    1.1994 *  1.3143    1.4378    -0.05 %
                               typical_hot
-ss, 1.62 V, high              slow_hot        0.7377    0.9406    1.0364    1.1390 *  -5.1 %
-ff, 1.98 V, low               fast_cold       1.2474 *  1.5855    1.7390    1.9044    +3.9 %
-ff, 1.62 V, low               fast_hot_low    1.2608 *  1.5782    1.7164    1.8624    +5.1 %
-tt, 1.80 V, high              passives_high   0.7420    0.9537    1.0566    1.1701 *  -2.5 %
-tt, 1.80 V, low               passives_low    1.2458 *  1.5603    1.6969    1.8403    +3.8 %
-0.443 toward ff and low       between_codes   1.0681 *  1.3482    1.4734    1.6074    -11.0 %
-============================  ==============  ========  ========  ========  ========  ======
+ss, 1.62 V, high              slow_hot                0.7377    0.9406    1.0364    1.1390 *  -5.1 %
+ff, 1.98 V, low               fast_cold               1.2474 *  1.5855    1.7390    1.9044    +3.9 %
+ff, 1.62 V, low               fast_hot_low            1.2608 *  1.5782    1.7164    1.8624    +5.1 %
+tt, 1.80 V, high              passives_high           0.7420    0.9537    1.0566    1.1701 *  -2.5 %
+tt, 1.80 V, low               passives_low            1.2458 *  1.5603    1.6969    1.8403    +3.8 %
+0.443 toward ff and low       between_codes           1.0681 *  1.3482    1.4734    1.6074    -11.0 %
+ss, 1.62 V, low               slow_cold_passives_low  1.2520 *  1.4959    1.5974    1.6979    +4.3 %
+ff, 1.98 V, high              fast_hot_passives_high  0.7583    0.9540    1.0500    1.1522 *  -4.0 %
+============================  ======================  ========  ========  ========  ========  ======
 
 Every provisional code in ``crossings/crossings.toml`` held. Apart from the tt
 part, each part sits 2.5 to 5.1 % from 1.2 GHz at 27 C, beyond the 2.5 %
@@ -601,3 +608,75 @@ and locks typical_hot and fast_hot_low at 1.26 GHz, but ``ready`` comes at
 at -40 C (section 8). The lower crossover of attempts 2 and 3 loses lock at
 fast_hot_low. No size of R2 and C1 brings these cases inside the
 specification, and they wait for the frequency-aided acquisition.
+
+10. Passives against the Transistors
+====================================
+
+Two parts combine the passives with the opposite MOS corner:
+``slow_cold_passives_low`` (ss, 1.62 V, -40 C, resistors and capacitors
+low) and ``fast_hot_passives_high`` (ff, 1.98 V, 85 C, high). By the rule
+of section 2 they take codes 0 and 3. Every call of ``make crossings`` was
+run for them at commit 2e8ab23, on the circuits of section 9 (the VCO core,
+the detector halves and the output buffer from their merged extractions)
+with the 0.6 V input and 280 ns wake runs. The figures are listed below.
+
+======================================  =======================  =======================
+Figure                                  slow_cold_passives_low   fast_hot_passives_high
+======================================  =======================  =======================
+Code, centre at 27 C (GHz)              0, 1.2520                3, 1.1522
+Centre at own temperature (GHz)         1.3261                   1.0970
+DC loop gain K (GHz/rad)                4.84                     4.02
+Crossover (MHz), margin (deg)           82.1, 64.8               75.6, 68.4
+Lock-in from the detector curve (MHz)   94.1                     82.9
+Locked at 1.14, 1.2, 1.26 GHz           no, yes, yes             yes, yes, no
+Ready (ns), 1.14, 1.2, 1.26 GHz         none, 143.0, 103.1       93.0, 153.0, none
+Static error (ps), worst locked         -3.6                     14.2
+Overshoot (%), worst locked             15.4                     14.4
+Swing (mV), least                       602                      639
+Control CM low (V)                      0.899                    1.263
+Input stress (V)                        1.44                     1.79
+Reference start-up (ns)                 39.2                     37.1
+Reference loop margin (deg)             56.5                     64.6
+Hold-off (ns)                           13.9                     19.2
+Filter zero (MHz)                       10.9                     6.2
+Shaped duty error (%), 50 % input       0.45                     0.25
+Duty-loop margin (deg)                  61.1                     39.7
+======================================  =======================  =======================
+
+The stuck-input, stopped-VCO and slip rows of ``no_input`` and
+``holdoff`` are met at both. The cases below fail.
+
+1. ``slow_cold_passives_low`` does not lock at 1.14 GHz, so every wake row
+   fails there. It starts 186 MHz above the input against 94 MHz of
+   lock-in, and its VCO ran at 1.319 GHz from 60 to 80 ns and 1.176 GHz
+   from 260 to 280 ns (edge rate in ``wake.dat``, as in section 5).
+2. ``fast_hot_passives_high`` does not lock at 1.26 GHz (start error
+   163 MHz, VCO from 1.097 to 1.140 GHz over the same windows) and raises
+   ``ready`` at 153 ns at 1.2 GHz.
+3. The control common mode of ``slow_cold_passives_low`` falls to 0.899 V
+   at wake, under the 1.0 V of ``control_cm_wake``. ``nbias`` overshoots to
+   1.04 V about 15 ns after ``en`` (0.92 V settled), the filter's common
+   mode dips to 1.03 V and the amplifier's output follows 5 ns later.
+4. The shaper's duty loop has 39.7 degrees of margin at
+   ``fast_hot_passives_high`` (unity gain at 59.2 MHz), under the 45
+   degrees of ``duty_loop_margin``.
+
+Cases 1 and 2 come from the temperature drift of the free-running centre,
+which a code chosen at 27 C cannot follow. Each part shares its 27 C
+centre with the part of a sign-off corner (``vco_free --at temp=27`` at
+the same commit): code 0 centres 1.2520 GHz here and 1.2529 GHz for the ff
+part with low passives at 1.98 V (ff_hot), and code 3 centres 1.1522 GHz
+here and 1.1272 GHz for the ss part with high passives at 1.62 V
+(ss_cold). The rule gives each pair one code, but at their temperatures
+the pairs sit 10.8 and 9.6 % apart (1.3261 against 1.1972 GHz, and
+1.2022 against 1.0970 GHz). One code serves all three input frequencies
+only where its centre lies within the lock-in of both 1.14 and 1.26 GHz,
+which is 1.166 to 1.234 GHz for 94 MHz of lock-in. The sign-off corners
+pair slow transistors with high passives in the cold and fast ones with
+low passives in the heat, so there the drift offsets the passives'
+spread, and here the two add. The centre moves about -0.09 % per degree
+(code 1 at tt reads 1.2736, 1.2004 and 1.1387 GHz at -40, 27 and 85 C),
+and about half of that is the poly's own temperature coefficient (1.2383,
+1.1990 and 1.1628 GHz with it set to zero in a scratch run). The attempts
+on these cases are in the design notes (section 9.3). None is kept, and
+the four cases stand open in ``signoff/pending``.

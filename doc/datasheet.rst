@@ -207,7 +207,10 @@ Start after ``en``, 90 % swing (ns)    22.4        28.2        17.9
 Each sign-off corner's own code centres 1.2 GHz within 0.3 %. The step from
 code 0 to code 1 is 21.3 to 23.9 %, and the later steps are 6.9 to 9.0 %.
 A part that falls between codes 0 and 1 starts further from the input than
-the loop's lock-in range (section 9).
+the loop's lock-in range (section 9). The centre falls by about 0.09 % per
+degree, so a code chosen at 27 C moves by 5 to 6 % at -40 and 85 C, and
+the parts whose passives go against their transistors are not served by
+any code (section 9).
 
 8. Timing of Ready
 ==================
@@ -269,55 +272,72 @@ run by ``make crossings`` outside CI, and their analysis is in the Fatrill
 Corner Crossings document (``doc/crossings.rst``). The crossings are
 defined below.
 
-==============  ==================  ==========  =========  ==============  ====
-Crossing        Process             Supply (V)  Temp. (C)  Passives        Code
-==============  ==================  ==========  =========  ==============  ====
-slow_hot        ss                  1.62        85         high            3
-fast_cold       ff                  1.98        -40        low             0
-fast_hot_low    ff                  1.62        85         low             0
-passives_high   tt                  1.80        27         high            3
-passives_low    tt                  1.80        27         low             0
-typical_cold    tt                  1.80        -40        nominal         1
-typical_hot     tt                  1.80        85         nominal         1
-between_codes   0.443 toward ff     1.80        27         0.443 toward    0
-                                                           low
-==============  ==================  ==========  =========  ==============  ====
+======================  ==================  ==========  =========  ==============  ====
+Crossing                Process             Supply (V)  Temp. (C)  Passives        Code
+======================  ==================  ==========  =========  ==============  ====
+slow_hot                ss                  1.62        85         high            3
+fast_cold               ff                  1.98        -40        low             0
+fast_hot_low            ff                  1.62        85         low             0
+passives_high           tt                  1.80        27         high            3
+passives_low            tt                  1.80        27         low             0
+typical_cold            tt                  1.80        -40        nominal         1
+typical_hot             tt                  1.80        85         nominal         1
+between_codes           0.443 toward ff     1.80        27         0.443 toward    0
+                                                                   low
+slow_cold_passives_low  ss                  1.62        -40        low             0
+fast_hot_passives_high  ff                  1.98        85         high            3
+======================  ==================  ==========  =========  ==============  ====
 
 The results below come from ``make crossings CROSSING_JOBS=3`` at commit
 43750f4, with the VCO core, the detector halves and the output buffer
 extracted, and the 0.6 V input (Fatrill Corner Crossings, section 9). The
 hold-off comes from the ``holdoff`` bench at commit b63a374, whose lock
-indicator is the one at commit 43750f4 (design note 4.7). Ready, static error and overshoot are the worst over the input
-frequencies at which the part locked, and "(out)" marks a figure outside
-its limit.
+indicator is the one at commit 43750f4 (design note 4.7). The last two
+crossings come from every call of the same target at commit 2e8ab23, with
+the same circuits (Fatrill Corner Crossings, section 10). Ready, static
+error and overshoot are the worst over the input frequencies at which the
+part locked, and "(out)" marks a figure outside its limit.
 
-==============  ========================  ===========  ===========  ===========  ===========
-Crossing        Locks at 1.14, 1.2,       Ready (ns)   Static (ps)  Overshoot    Hold-off
-                1.26 GHz                                            (%)          (ns)
-==============  ========================  ===========  ===========  ===========  ===========
-slow_hot        no, no, no                none         none         none         18.4
-fast_cold       yes, yes, yes             83.1         4.1          26.7 (out)   13.9
-fast_hot_low    yes, yes, no              173.0 (out)  4.6          16.5         14.7
-passives_high   yes, yes, yes             143.0        9.1          13.5         18.1
-passives_low    yes, yes, yes             163.1 (out)  2.9          14.2         14.0
-typical_cold    yes, yes, yes             93.1         3.6          23.4         15.7
-typical_hot     yes, yes, no              93.0         6.4          12.0         16.6
-between_codes   yes, yes, no              93.1         8.1          15.1         15.3
-==============  ========================  ===========  ===========  ===========  ===========
+======================  ========================  ===========  ===========  ===========  ===========
+Crossing                Locks at 1.14, 1.2,       Ready (ns)   Static (ps)  Overshoot    Hold-off
+                        1.26 GHz                                            (%)          (ns)
+======================  ========================  ===========  ===========  ===========  ===========
+slow_hot                no, no, no                none         none         none         18.4
+fast_cold               yes, yes, yes             83.1         4.1          26.7 (out)   13.9
+fast_hot_low            yes, yes, no              173.0 (out)  4.6          16.5         14.7
+passives_high           yes, yes, yes             143.0        9.1          13.5         18.1
+passives_low            yes, yes, yes             163.1 (out)  2.9          14.2         14.0
+typical_cold            yes, yes, yes             93.1         3.6          23.4         15.7
+typical_hot             yes, yes, no              93.0         6.4          12.0         16.6
+between_codes           yes, yes, no              93.1         8.1          15.1         15.3
+slow_cold_passives_low  no, yes, yes              143.0        -3.6         15.4         13.9
+fast_hot_passives_high  yes, yes, no              153.0 (out)  14.2         14.4         19.2
+======================  ========================  ===========  ===========  ===========  ===========
 
-Every case that fails is a start error beyond the loop's lock-in or a
-crossover too high at -40 C. The slow and hot part centres 1.065 GHz at
-85 C with the lowest crossover (44.9 MHz), so it locks at none of the three
-frequencies. The part between codes, the typical part at 85 C and the fast
-part at 1.62 V and 85 C start 67 to 168 MHz off at 1.26 GHz and do not
-lock there, and the fast part at 1.62 V and the part with low passives
-acquire at 1.14 GHz by slipping cycles and raise ``ready`` at 173 and
-163 ns. At -40 C every gain rises, and fast_cold's crossover of 131 MHz
+Every lock or overshoot case that fails is a start error beyond the loop's
+lock-in or a crossover too high at -40 C. The slow and hot part centres
+1.065 GHz at 85 C with the lowest crossover (44.9 MHz), so it locks at none
+of the three frequencies. The part between codes, the typical part at 85 C
+and the fast part at 1.62 V and 85 C start 67 to 168 MHz off at 1.26 GHz and
+do not lock there, and the fast part at 1.62 V and the part with low
+passives acquire at 1.14 GHz by slipping cycles and raise ``ready`` at 173
+and 163 ns. At -40 C every gain rises, and fast_cold's crossover of 131 MHz
 lifts its step overshoot to 26.7 % at 1.26 GHz. fast_hot_low's control
 common mode fell to 0.98 V at wake there, under the 1.0 V of the sign-off
 row. The amplifier's PMOS sources were then raised (design note 5.12), and a
-rerun of that crossing alone reads 1.021 V, with ``ready`` at 183 ns at
-1.14 GHz and still no lock at 1.26 GHz.
+rerun of that crossing alone reads 1.021 V, with ``ready`` at 183 ns at 1.14
+GHz and still no lock at 1.26 GHz.
+
+The parts whose passives go against their transistors share their 27 C
+centre, and so their code, with the ff_hot and ss_cold parts, but the
+temperature moves them the other way. The slow part with low passives
+centres 1.326 GHz at -40 C and does not lock at 1.14 GHz, and the fast
+part with high passives centres 1.097 GHz at 85 C, does not lock at
+1.26 GHz and raises ``ready`` at 153 ns at 1.2 GHz. The first also lets
+the control common mode fall to 0.899 V at wake, under the 1.0 V row, and
+the second leaves the shaper's duty loop 39.7 degrees of margin, under
+the 45 degree row.
+
 The frequency-aided acquisition that the architecture names for these
 cases is not built. The hold-off now holds its window at every crossing.
 Every case stands open in section 15.

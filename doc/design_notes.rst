@@ -571,6 +571,54 @@ wherever that line has a Monte Carlo term.
 ``--at`` on ``signoff sim`` replaces a row's own sweep rather than adding to
 it, so the crossings' wake call names its three input frequencies.
 
+9.3 Passives against the transistors
+------------------------------------
+The crossing list skewed the passives only on typical transistors, so the
+two parts whose passives go against the MOS corner were never run. Both
+fail (Fatrill Corner Crossings, section 10): the ss part with low passives
+at -40 C does not lock at 1.14 GHz, and the ff part with high passives at
+85 C does not lock at 1.26 GHz. Each shares its 27 C centre, and so its
+code, with the part of a sign-off corner, which sits about 10 % away at
+its own temperature. Three attempts were run with the wake bench at 1.14,
+1.2 and 1.26 GHz (280 ns, 0.6 V input) in scratch trees on commit
+2e8ab23, and none is kept.
+
+1. Code 3 faster. The fixed capacitor was made smaller and segment 3
+   larger, so that codes 0 to 2 stayed within 0.3 % (areas scaled in the
+   schematic and in the core's merged extraction). At +2.8 % the hot part
+   locked at 1.14 and 1.2 GHz (ready at 93 and 123 ns) but not at
+   1.26 GHz, and ss_cold raised ``ready`` at 153 ns at 1.14 GHz. At +4.9 %
+   the hot part locked at all three frequencies (ready at 163 ns at
+   1.26 GHz), slow_hot locked at 1.14 GHz, and ss_cold no longer locked at
+   1.14 GHz. Code 0 cannot move for the cold part, whose 27 C centre lies
+   within 0.1 % of the ff_hot part's.
+2. The widest lock-in of the earlier loop attempts, R2 1.6 kohm with
+   2.56 pF units of C1. The cold part still did not lock at 1.14 GHz
+   (ready at 203 ns), nor the hot part at 1.26 GHz, whose step overshoot
+   rose to 25.2 %.
+3. A share of each ring tail that rises with temperature: 50 uA from
+   ``nbias`` and about 100 uA from a w=20 l=1 device on the gate of the
+   bias cell's constant-gm core, with the codes re-centred at 27 C (the
+   added devices and the scaled capacitors written into the core's merged
+   extraction, not drawn). Code 1 at tt then moved +0.2 and -2.2 % at -40
+   and 85 C, against +6.1 and -5.1 %. Both parts locked at all three
+   frequencies (ready at 103 and 123 ns at most), and so did tt, ss_cold,
+   ff_hot, passives_high and passives_low, which no longer raised
+   ``ready`` late at 1.14 GHz, and slow_hot locked at 1.2 GHz. The step from code 0 to code 1 grew to
+   27.5 % at tt (22.6 % before), so the part between codes, re-placed at
+   0.485 of the fast skew, raised ``ready`` at 143 ns at 1.2 GHz (93 ns
+   before), and with code 0 1.6 % lower (1.187 against 1.206 GHz at
+   ff_hot) it did not lock at 1.2 GHz. fast_hot_low no longer locked at
+   1.14 GHz, because its centre rose to 1.221 GHz, and Kvco rose in the
+   cold (640 against 585 MHz/V at typical_cold), so the step overshoot at
+   typical_cold rose to 26.7 % (23.4 % before) and at fast_cold to 29.7 %.
+
+A code map alone cannot serve one part at both ends of the temperature
+range while its centre drifts by 11 %. Taking the drift out of the ring's
+tails moves Kvco over temperature and widens the code steps, so other
+crossings lose what they now meet. The cases stay open in
+``signoff/pending`` with their best figures.
+
 10. Drawn Next Stages
 =====================
 

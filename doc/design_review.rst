@@ -311,3 +311,9 @@ named in the README, on the schematic.
      - Loop budgeted per corner.
      - ``loop_ac`` at each corner (doc/loop.rst): crossover 67.2 MHz at
        ff_hot to 96.9 MHz at ss_cold; row ``loop_step`` in the CI run.
+   * - V4
+     - Passives against the transistors (ss low at -40 C, ff high at
+       85 C) start 186 and 163 MHz off and miss lock at 1.14 and 1.26 GHz.
+     - serious
+     - None kept after three attempts; listed.
+     - ``make crossings``; ``signoff/pending``.
