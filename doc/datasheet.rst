@@ -31,8 +31,9 @@ The main features are listed below.
   inside, 45 to 55 % duty.
 * Ready within 150 ns of enable at every sign-off corner (83.0 ns worst).
 * Static phase error within 15 ps of quadrature, untrimmed (7.3 ps worst).
-* Output TIE under 20 ps peak-to-peak with 30 mV of 25 MHz supply ripple
-  (17.1 ps worst).
+* Output TIE under 20 ps peak-to-peak at a 1.2 GHz input with 30 mV of
+  25 MHz supply ripple (17.1 ps worst); at 1.26 GHz it exceeds 20 ps at
+  ss_cold.
 * 12.7 mW locked at the typical corner, 3.5 uA powered down at the fast
   corner, hot.
 * Every CML current set by a swing-regulated bias, so swings and loop gain
@@ -121,15 +122,27 @@ Input source impedance               200                      ohm
 Input duty                  45       50       55              %
 Output load, each side               100                      fF
 Bench clock                          100                      MHz
+Wait, vdd up to en rising   16                                us
 ==========================  =======  =======  ==============  ====
+
+The wait is the least time from vdd within its range to ``en`` rising. The
+shaper's input bias (``vbi``, a divider of 1.70 and 2.72 Mohm with about
+2 pF) settles slowly after the supply rises, and until it has, the shaped
+reference is too small for the lock latch. After a 10 ns supply ramp it
+comes within 1 % of its settled level, at which every loop bench starts, in
+15.7 us at ss_cold, 6.7 us at tt and 1.7 us at ff_hot (scratch run of the
+macro with ``en`` low, commit f4868d1). With ``en`` raised sooner or tied to
+vdd, ``ready`` rises only after that time. Wakes with the supply long up are
+not affected.
 
 5. Electrical Characteristics
 =============================
 
 Every row is judged by ``signoff`` at the three sign-off corners below,
 each with the coarse code that section 7 prescribes for its process. The
-loop benches drive ``clk_in`` from a 200 ohm source with 150 ps edges, load
-``out_p`` and ``out_n`` with 100 fF each, and raise ``en`` at 20 ns. Every
+loop benches drive ``clk_in`` at 1.2 GHz, unless a row names another input
+frequency, from a 200 ohm source with 150 ps edges, load ``out_p`` and
+``out_n`` with 100 fF each, and raise ``en`` at 20 ns. Every
 block is biased by the macro's own ``bias`` cell. Phase error is measured at
 the detector's inputs and averaged over each ring cycle, and the static
 figure is the worse of the rising-edge and falling-edge errors over the
@@ -439,7 +452,10 @@ Jitter is not characterised. ngspice has no periodic noise analysis and its
 devices make no noise in a transient run, so the output jitter could only be
 estimated from a ``.noise`` run, and no such run has been made. The one
 timing-error figure of the macro is the TIE under supply ripple of section 5
-(17.1 ps peak-to-peak worst, at ss_cold).
+(17.1 ps peak-to-peak worst, at ss_cold, with a 1.2 GHz input). At
+1.26 GHz it exceeds 20 ps at ss_cold (24.7 ps from ``signoff sim
+signoff/fatrill.toml ripple --corner ss_cold --at fref=1.26e9`` at commit
+f4868d1).
 
 14. Typical Curves
 ==================
