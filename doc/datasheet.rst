@@ -40,7 +40,7 @@ The main features are listed below.
   follow the poly resistors rather than the MOS corner.
 * Four coarse VCO ranges chosen once per part.
 
-The figures above are the worst of the CI run of commit 537ae20 over its
+The figures above are the worst of the CI run of commit d02e5a2 over its
 three corners (section 5).
 
 2. Block Diagram
@@ -169,13 +169,13 @@ detector is reset asynchronously, so ``ready`` is low even with
 ``clk_in`` keeps the coupled node inside the rails. Because the filter holds
 no differential charge, the VCO wakes at the centre of its fine range.
 
-The power-down figures of the CI run of commit 537ae20 are listed below,
+The power-down figures of the CI run of commit d02e5a2 are listed below,
 with ``clk_bench`` held and ``clk_in`` running rail to rail.
 
 ========================================================  =====  ====  ======
 Parameter                                                 Worst  Unit  Corner
 ========================================================  =====  ====  ======
-Supply current, ``en`` low                                3.09   uA    ff_hot
+Supply current, ``en`` low                                3.52   uA    ff_hot
 Largest voltage across two terminals of an input device   1.927  V     ff_hot
 ========================================================  =====  ====  ======
 
@@ -248,7 +248,7 @@ below. The rows marked RTL are counts of bench-clock periods in
 ===========================================  ===============  ===============================
 Stage                                        Figure           Source
 ===========================================  ===============  ===============================
-Reference start-up, to 90 % of tail current  30.9 to 38.0 ns  ``bias`` row, CI run of 537ae20
+Reference start-up, to 90 % of tail current  30.9 to 38.0 ns  ``bias`` row, CI run of d02e5a2
 VCO start, to 90 % of its swing              17.9 to 28.2 ns  ``vco_free``, section 7
 Phase within 30 ps of its final value        27.2 ns at tt    ``wake`` at tt (see below)
 Hold-off after the last bad sample           14.8 to 17.8 ns  ``holdoff_window`` row, CI run
@@ -262,7 +262,7 @@ Three consecutive high samples               30 ns            RTL
 ===========================================  ===============  ===============================
 
 The lock time at tt is the transistor wake of the ``model`` bench in the
-CI run of commit 537ae20, which gave ``lock_ns`` 27.2 and ``ready_ns`` 83.0,
+CI run of commit d02e5a2, which gave ``lock_ns`` 27.2 and ``ready_ns`` 83.0,
 as the wake bench did. The start-up figures are the least and worst of
 their three corners. The wake budget allows 20 ns for the start, 40 ns for
 acquisition and 70 to 80 ns from the last bad sample to ``ready``. ``en``
@@ -270,7 +270,7 @@ low resets the lock detector at once, and its release passes two
 flip-flops on ``clk_bench``, which ends long before the first good sample.
 
 The ``holdoff`` bench drives the lock latch with a locked input, then with
-one bad sample. In the CI run of commit 537ae20 (bias cell, lock latch and
+one bad sample. In the CI run of commit d02e5a2 (bias cell, lock latch and
 level converter from their schematics) it gave a hold-off of 16.1, 17.8
 and 14.8 ns at tt, ss_cold and ff_hot. At each corner ``ready`` fell
 21.8 ns after the bad sample and rose again 40 ns later.
@@ -359,7 +359,7 @@ Every case stands open in section 15.
 ============
 
 Sixteen fixed-seed mismatch samples of the wake bench run at tt in every CI
-run. The figures of the CI run of commit 537ae20 are below.
+run. The figures of the CI run of commit d02e5a2 are below.
 
 =============================================  ============  ================
 Figure                                         Limit         Worst

@@ -2,10 +2,10 @@
 .. datasheet_characteristics.rst   Generated electrical characteristics table
 .. =============================================================================
 .. Generated, do not edit. Made by:
-..   python3 doc/datasheet_tables.py --run build/signoff --label 'the CI run of commit 537ae20'
-.. from the CI run of commit 537ae20.
+..   python3 doc/datasheet_tables.py --run build/signoff --label 'the CI run of commit d02e5a2'
+.. from the CI run of commit d02e5a2.
 
-The figures below are those of the CI run of commit 537ae20. Worst is the figure nearest its limit over every corner and condition of the row, and Corner says where it fell. Netlist tells which circuit gave the figure: the schematic, the extracted layout, a mix of both (listed after the tables), the model or the logic, as the configuration files stood when the tables were generated. A row that the run did not measure reads "not measured", and "open" marks a row that stands on the list of open items.
+The figures below are those of the CI run of commit d02e5a2. Worst is the figure nearest its limit over every corner and condition of the row, and Corner says where it fell. Netlist tells which circuit gave the figure: the schematic, the extracted layout, a mix of both (listed after the tables), the model or the logic, as the configuration files stood when the tables were generated. A row that the run did not measure reads "not measured", and "open" marks a row that stands on the list of open items.
 
 The specification rows of the macro are listed below.
 

@@ -49,7 +49,7 @@ The macro has the ports below.
 
 The table below is `build/signoff/fatrill/spec/table.md` of `signoff run
 signoff/fatrill.toml`, as run by `bash .ci/run` in a clean clone of commit
-537ae20 on 2026-12-22 (15.4 minutes on 8 cores, exit 0). The VCO core, the
+d02e5a2 on 2026-12-23 (10.3 minutes on 8 cores, exit 0). The VCO core, the
 detector halves and the output buffer are simulated from their merged
 extractions, the other blocks from their schematics; signoff marks each row
 "on the schematic" because some blocks of its bench are not drawn. The
