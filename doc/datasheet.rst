@@ -338,8 +338,8 @@ and 163 ns. At -40 C every gain rises, and fast_cold's crossover of 131 MHz
 lifts its step overshoot to 26.7 % at 1.26 GHz. fast_hot_low's control
 common mode fell to 0.98 V at wake there, under the 1.0 V of the sign-off
 row. The amplifier's PMOS sources were then raised (design note 5.12), and a
-rerun of that crossing alone reads 1.021 V, with ``ready`` at 183 ns at 1.14
-GHz and still no lock at 1.26 GHz.
+rerun of that crossing alone reads 1.021 V, with ``ready`` at 183 ns at
+1.14 GHz and still no lock at 1.26 GHz.
 
 The parts whose passives go against their transistors share their 27 C
 centre, and so their code, with the ff_hot and ss_cold parts, but the

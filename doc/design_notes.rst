@@ -603,15 +603,16 @@ its own temperature. Three attempts were run with the wake bench at 1.14,
    extraction, not drawn). Code 1 at tt then moved +0.2 and -2.2 % at -40
    and 85 C, against +6.1 and -5.1 %. Both parts locked at all three
    frequencies (ready at 103 and 123 ns at most), and so did tt, ss_cold,
-   ff_hot, passives_high and passives_low, which no longer raised
-   ``ready`` late at 1.14 GHz, and slow_hot locked at 1.2 GHz. The step from code 0 to code 1 grew to
-   27.5 % at tt (22.6 % before), so the part between codes, re-placed at
-   0.485 of the fast skew, raised ``ready`` at 143 ns at 1.2 GHz (93 ns
-   before), and with code 0 1.6 % lower (1.187 against 1.206 GHz at
-   ff_hot) it did not lock at 1.2 GHz. fast_hot_low no longer locked at
-   1.14 GHz, because its centre rose to 1.221 GHz, and Kvco rose in the
-   cold (640 against 585 MHz/V at typical_cold), so the step overshoot at
-   typical_cold rose to 26.7 % (23.4 % before) and at fast_cold to 29.7 %.
+   ff_hot, passives_high and passives_low, which no longer raised ``ready``
+   late at 1.14 GHz, and slow_hot locked at 1.2 GHz. The step from code 0
+   to code 1 grew to 27.5 % at tt (22.6 % before), so the part between
+   codes, re-placed at 0.485 of the fast skew, raised ``ready`` at 143 ns
+   at 1.2 GHz (93 ns before), and with code 0 1.6 % lower (1.187 against
+   1.206 GHz at ff_hot) it did not lock at 1.2 GHz. fast_hot_low no longer
+   locked at 1.14 GHz, because its centre rose to 1.221 GHz, and Kvco rose
+   in the cold (640 against 585 MHz/V at typical_cold), so the step
+   overshoot at typical_cold rose to 26.7 % (23.4 % before) and at
+   fast_cold to 29.7 %.
 
 A code map alone cannot serve one part at both ends of the temperature
 range while its centre drifts by 11 %. Taking the drift out of the ring's

@@ -59,7 +59,7 @@ Every locked row is met at tt, ss_cold and ff_hot, and the only miss is
 the stretch row for the static error under mismatch, which gates nothing.
 The loop benches run at a 1.2 GHz input unless a row names another, so the
 ripple row's 17.1 ps is at 1.2 GHz; at 1.26 GHz the TIE exceeds 20 ps at
-ss_cold.
+ss_cold (24.7 ps, from the run named in section 13 of the datasheet).
 `signoff run signoff/fatrill.toml` and `signoff run signoff/vco_core.toml`
 both ended SIGNOFF PASS in the same run. The items still open outside the
 sign-off rows (the corner crossings, the drawn bias cell and lock latch in
